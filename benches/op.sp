@@ -1,0 +1,39 @@
+folded mixer operating point with the LO running
+.include $ROOT/ip/folded_mixer.spice
+
+* SOURCES
+.param vlo = {sqrt(0.8)/2}
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+vlo_p slo_p 0 sin(0 {vlo} 1.85g 0 0 0)
+vlo_n slo_n 0 sin(0 {vlo} 1.85g 0 0 180)
+rlo_p slo_p lo_p 50
+rlo_n slo_n lo_n 50
+
+* DUT AND LOAD
+xdut vdd 0 ibias rf_p rf_n lo_p lo_n if_p if_n folded_mixer
+rload if_p if_n 2k
+cload_p if_p 0 0.2p
+cload_n if_n 0 0.2p
+
+* NODES OVER WHOLE LO PERIODS
+.meas tran rf_sink_v avg v(xdut.gm_p) from=20n to=40n
+.meas tran rf_gate_v avg v(xdut.v_rfcm) from=20n to=40n
+.meas tran rf_drain_v avg v(xdut.xgm.d_p) from=20n to=40n
+.meas tran lo_bias_v avg v(xdut.v_lob) from=20n to=40n
+.meas tran gate_high_v max v(xdut.lg_p) from=20n to=40n
+.meas tran gate_low_v min v(xdut.lg_p) from=20n to=40n
+.meas tran quad_source_max_v max v(xdut.qs_p) from=20n to=40n
+.meas tran quad_source_min_v min v(xdut.qs_p) from=20n to=40n
+.meas tran quad_drain_v avg v(xdut.qd_p) from=20n to=40n
+.meas tran if_out_v avg v(if_p) from=20n to=40n
+.meas tran idd_ma avg i(vdd) from=20n to=40n
+
+.control
+set num_threads=1
+save v(xdut.gm_p) v(xdut.v_rfcm) v(xdut.xgm.d_p) v(xdut.v_lob) v(xdut.lg_p) v(xdut.qs_p) v(xdut.qd_p) v(if_p) i(vdd)
+tran 5p 40n 0 5p
+.endc
+.end

@@ -1,0 +1,52 @@
+folded mixer compression bench
+.include $ROOT/ip/folded_mixer.spice
+
+* SOURCES
+.param vlo = {sqrt(0.8)/2}
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+vrf_p srf_p 0 sin(0 0 1.9g 0 0 0)
+vrf_n srf_n 0 sin(0 0 1.9g 0 0 180)
+rrf_p srf_p rf_p 50
+rrf_n srf_n rf_n 50
+vlo_p slo_p 0 sin(0 {vlo} 1.85g 0 0 0)
+vlo_n slo_n 0 sin(0 {vlo} 1.85g 0 0 180)
+rlo_p slo_p lo_p 50
+rlo_n slo_n lo_n 50
+
+* DUT AND LOAD
+xdut vdd 0 ibias rf_p rf_n lo_p lo_n if_p if_n folded_mixer
+rload if_p if_n 2k
+cload_p if_p 0 0.2p
+cload_n if_n 0 0.2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.qd_p) v(xdut.qd_n) v(xdut.qs_p) v(xdut.qs_n)
+
+* LEVEL SWEEP
+* available power in dBm; the top levels bracket the expected P1dB near -10 dBm
+set levels = ( -30 -20 -16 -13 -11 -9 -7 -4 )
+echo -n > p1db_levels.txt
+foreach k 0 1 2 3 4 5 6 7
+  let prf = $levels[1]
+  shift levels
+  let vrf = sqrt(0.8*10^(prf/10))/2
+  alter @vrf_p[sin] = [ 0 $&vrf 1.9g 0 0 0 ]
+  alter @vrf_n[sin] = [ 0 $&vrf 1.9g 0 0 180 ]
+  tran 5p 80n 0 5p
+  let rf_d = v(rf_p) - v(rf_n)
+  let if_d = v(if_p) - v(if_n)
+  let vds_a = min(v(xdut.qd_p), v(xdut.qd_n)) - v(xdut.qs_p)
+  let vds_b = min(v(xdut.qd_p), v(xdut.qd_n)) - v(xdut.qs_n)
+  let vds_min = min(vds_a, vds_b)
+  set file = p1db_$k
+  wrdata {$file}.txt rf_d if_d vds_min
+  echo $&prf >> p1db_levels.txt
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+.subckt mixer_bias vdd vss ibias gm_p gm_n quad_p quad_n if_p if_n v_rfcm v_lob
+
+* REFERENCE
+* wide-swing cascode: the mirror gate line is the reference pin above the cascode
+* mirror unit is 5/0.5 at 50 uA; L=0.5 keeps the gate line near 3.5 pF, so 100 uA lifts it within about 30 ns
+XMr vbn_s ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMrc ibias vcn vbn_s vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.8 nf=1 ad=1.97 as=1.97 pd=14.18 ps=14.18
+
+* PMOS FEED
+* plain mirror device, so the feed starts before vcn exists
+XMf vbp ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 40/0.5 keeps |Vov| small so the outputs stay saturated at 1.62 V
+XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp2 v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp3 v_lob vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* CASCODE BIAS
+* replica of the output cascodes at their 14.7 uA/um, lifted 0.3 V by 6 kohm: the mirror Vds
+XMcb vcn vcn ncb vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XRcb ncb vss vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XCcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* RF COMMON MODE
+* replica of the RF pair at its 14.7 uA/um; 2.5 kohm puts its source at 0.5 V
+* 200 uA, because this node also charges the 12 pF of RF input coupling at start-up
+XMp2a v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp2b v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp2c v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMrf v_rfcm v_rfcm nrf nrf sky130_fd_pr__nfet_01v8 l=0.15 w=13.6 nf=2 ad=1.97 as=3.94 pd=14.18 ps=28.36
+XRrf nrf vss vss sky130_fd_pr__res_high_po w=5.73 l=42.9
+XCrf v_rfcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* LO GATE BIAS
+* replica of a fully-on quad switch at 12.5 uA/um over 2.5 kohm (0.25 V): the plateau then sits near 0.55 V
+* 100 uA, so v_lob is up before the LO buffer swings the quad gates at start-up
+XMp3a v_lob vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMlo v_lob v_lob nlo vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XRlo nlo vss vss sky130_fd_pr__res_high_po w=5.73 l=42.9
+XClo v_lob vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* RF SINKS
+* 2.5 mA: 50 mirror units; the cascode at 14.7 uA/um keeps about 0.15 pF on the sink
+XMs1 ns1 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+XMc1 gm_p vcn ns1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
+XMs2 ns2 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+XMc2 gm_n vcn ns2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
+
+* QUAD SINKS
+* 0.6 mA: 12 units; short cascode keeps the quad source node light
+XMs3 ns3 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMc3 quad_p vcn ns3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40.8 nf=8 ad=5.92 as=7.39 pd=43.12 ps=53.9
+XMs4 ns4 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMc4 quad_n vcn ns4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40.8 nf=8 ad=5.92 as=7.39 pd=43.12 ps=53.9
+
+* FOLLOWER SINKS
+* 0.75 mA: 15 units
+XMs5 ns5 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=75 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMc5 if_p vcn ns5 vss sky130_fd_pr__nfet_01v8 l=0.15 w=51 nf=10 ad=7.39 as=8.87 pd=53.9 ps=64.68
+XMs6 ns6 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=75 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMc6 if_n vcn ns6 vss sky130_fd_pr__nfet_01v8 l=0.15 w=51 nf=10 ad=7.39 as=8.87 pd=53.9 ps=64.68
+.ends mixer_bias
