@@ -71,8 +71,8 @@ Cw_lg_p lg_p 0 20f
 Cw_lg_n lg_n 0 20f
 Cw_qd_p qd_p 0 15f
 Cw_qd_n qd_n 0 15f
-Cw_ifs_p ifs_p 0 42f
-Cw_ifs_n ifs_n 0 42f
+Cw_ifs_p ifs_p 0 68f
+Cw_ifs_n ifs_n 0 68f
 Cw_rfcm v_rfcm 0 20f
 Cw_lob v_lob 0 20f
 

@@ -29,11 +29,13 @@ cload_n if_n 0 0.2p
 .meas tran quad_source_min_v min v(xdut.qs_p) from=20n to=40n
 .meas tran quad_drain_v avg v(xdut.qd_p) from=20n to=40n
 .meas tran if_out_v avg v(if_p) from=20n to=40n
-.meas tran idd_ma avg i(vdd) from=20n to=40n
 
 .control
 set num_threads=1
 save v(xdut.gm_p) v(xdut.v_rfcm) v(xdut.xgm.d_p) v(xdut.v_lob) v(xdut.lg_p) v(xdut.qs_p) v(xdut.qd_p) v(if_p) i(vdd)
 tran 5p 40n 0 5p
+meas tran supply_a avg i(vdd) from=20n to=40n
+let idd_ma = -1000*supply_a
+echo "idd_ma = $&idd_ma"
 .endc
 .end

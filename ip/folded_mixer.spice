@@ -17,8 +17,8 @@ Cw_lg_p lg_p vss 20f
 Cw_lg_n lg_n vss 20f
 Cw_qd_p qd_p vss 15f
 Cw_qd_n qd_n vss 15f
-Cw_ifs_p ifs_p vss 42f
-Cw_ifs_n ifs_n vss 42f
+Cw_ifs_p ifs_p vss 68f
+Cw_ifs_n ifs_n vss 68f
 Cw_rfcm v_rfcm vss 20f
 Cw_lob v_lob vss 20f
 .ends folded_mixer

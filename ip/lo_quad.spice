@@ -13,8 +13,8 @@ XRC_p vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=8.08
 XRC_n vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=8.08
 
 * IF TUNING
-* 2 pF from each drain to vdd puts the first pole near 150 MHz
+* 1.2 pF from each drain to vdd, with the follower input network, puts the first pole near 200 MHz
 * to vdd and not across the loads, so the drains cannot be kicked above vdd while the quad is off at start-up
-XCt_p out_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCt_n out_n vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_p out_p vdd sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCt_n out_n vdd sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 .ends lo_quad

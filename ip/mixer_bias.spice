@@ -54,9 +54,9 @@ XMs4 ns4 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.15 
 XMc4 quad_n vcn ns4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40.8 nf=8 ad=5.92 as=7.39 pd=43.12 ps=53.9
 
 * FOLLOWER SINKS
-* 0.75 mA: 15 units
-XMs5 ns5 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=75 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMc5 if_p vcn ns5 vss sky130_fd_pr__nfet_01v8 l=0.15 w=51 nf=10 ad=7.39 as=8.87 pd=53.9 ps=64.68
-XMs6 ns6 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=75 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMc6 if_n vcn ns6 vss sky130_fd_pr__nfet_01v8 l=0.15 w=51 nf=10 ad=7.39 as=8.87 pd=53.9 ps=64.68
+* 1 mA: 20 units
+XMs5 ns5 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XMc5 if_p vcn ns5 vss sky130_fd_pr__nfet_01v8 l=0.15 w=68 nf=12 ad=9.86 as=11.5 pd=71.5 ps=83.4
+XMs6 ns6 ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XMc6 if_n vcn ns6 vss sky130_fd_pr__nfet_01v8 l=0.15 w=68 nf=12 ad=9.86 as=11.5 pd=71.5 ps=83.4
 .ends mixer_bias
