@@ -2,7 +2,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and arithmetic only, against the specification. The
+The plan went through one review round before design work, by reading and arithmetic only, against the specification. The
 table keeps each fault that the review could show, its fix, and the run that covers it, with the result of that
 run today. All results are from the schematic transistors (no layout is drawn yet). Runs are named by the
 command that made them, and "signoff run" stands for ``signoff run signoff/mixer.toml``.

@@ -1,7 +1,7 @@
 .subckt lo_quad vdd vss in_p in_n lo_p lo_n out_p out_n
 
 * SWITCHES
-* 48/0.15 at 0.6 mA gives gm/ID 12 (1/gm near 140 ohm) for the current split against RT
+* 48/0.15 at 0.6 mA: gm/ID 13 in the tt gm/ID table, 1/gm near 130 ohm for the current split against RT
 XM3 out_p lo_p in_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XM4 out_n lo_n in_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XM5 out_p lo_n in_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9

@@ -2,7 +2,7 @@
 
 * REFERENCE
 * wide-swing cascode: the mirror gate line is the reference pin above the cascode
-* mirror unit is 5/0.5 at 50 uA; L=0.5 keeps the gate line near 3.5 pF, so 100 uA lifts it within about 30 ns
+* mirror unit is 5/0.5 at 50 uA, gm/ID near 9 in the tt gm/ID table; L=0.5 keeps the gate line near 3.5 pF, so 100 uA lifts it within about 30 ns
 XMr vbn_s ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMrc ibias vcn vbn_s vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.8 nf=1 ad=1.97 as=1.97 pd=14.18 ps=14.18
 

@@ -13,7 +13,7 @@ XRt_p g_p v_rfcm sky130_fd_pr__res_generic_po w=4 l=4.03
 XRt_n g_n v_rfcm sky130_fd_pr__res_generic_po w=4 l=4.03
 
 * RF PAIR
-* 2.5 mA at gm/ID 12 and 14.7 uA/um (L=0.15), so 1/gm is about 33 ohm
+* 2.5 mA at 14.7 uA/um: gm/ID 12.6 in the tt gm/ID table (L=0.15), so 1/gm is about 32 ohm
 * isolated p-well, body tied to source, so the 0.5 V source costs no body effect
 XM1 d_p g_p src_p src_p sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
 XM2 d_n g_n src_n src_n sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
