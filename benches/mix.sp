@@ -1,27 +1,13 @@
 folded mixer conversion bench
-.include $ROOT/ip/folded_mixer.spice
+.include $ROOT/benches/mixer_fixture.spice
 
-* SOURCES
+* RF SOURCE
 .param prf_dbm = -30
-.param plo_dbm = 0
 .param vrf = {sqrt(0.8*10**(prf_dbm/10))/2}
-.param vlo = {sqrt(0.8*10**(plo_dbm/10))/2}
-vdd vdd 0 {vdd}
-ibias vdd ibias 100u
 vrf_p srf_p 0 sin(0 {vrf} 1.9g 0 0 0)
 vrf_n srf_n 0 sin(0 {vrf} 1.9g 0 0 180)
 rrf_p srf_p rf_p 50
 rrf_n srf_n rf_n 50
-vlo_p slo_p 0 sin(0 {vlo} 1.85g 0 0 0)
-vlo_n slo_n 0 sin(0 {vlo} 1.85g 0 0 180)
-rlo_p slo_p lo_p 50
-rlo_n slo_n lo_n 50
-
-* DUT AND LOAD
-xdut vdd 0 ibias rf_p rf_n lo_p lo_n if_p if_n folded_mixer
-rload if_p if_n 2k
-cload_p if_p 0 0.2p
-cload_n if_n 0 0.2p
 
 .control
 set num_threads=1

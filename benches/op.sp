@@ -1,22 +1,9 @@
 folded mixer operating point with the LO running
-.include $ROOT/ip/folded_mixer.spice
+.include $ROOT/benches/mixer_fixture.spice
 
-* SOURCES
-.param vlo = {sqrt(0.8)/2}
-vdd vdd 0 {vdd}
-ibias vdd ibias 100u
+* RF SOURCE, IDLE
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-vlo_p slo_p 0 sin(0 {vlo} 1.85g 0 0 0)
-vlo_n slo_n 0 sin(0 {vlo} 1.85g 0 0 180)
-rlo_p slo_p lo_p 50
-rlo_n slo_n lo_n 50
-
-* DUT AND LOAD
-xdut vdd 0 ibias rf_p rf_n lo_p lo_n if_p if_n folded_mixer
-rload if_p if_n 2k
-cload_p if_p 0 0.2p
-cload_n if_n 0 0.2p
 
 * NODES OVER WHOLE LO PERIODS
 .meas tran rf_sink_v avg v(xdut.gm_p) from=20n to=40n
