@@ -105,7 +105,7 @@ The perfect-switch estimate is
   Av = (2/pi) RC/(1/gm + RE) RT/(RT + 1/gm_sw)
 
 with RT the transconductor load and 1/gm_sw the source impedance of the conducting switch. The budget bench
-takes gm, gm_sw, RT and RC from the operating point with the quad held (gates at v_lob +- 0.35 V), and the losses
+takes gm, gm_sw, RT and RC from the operating point with the quad held (gates at v_lob +- 0.35 V), RE as drawn (20 ohm), and the losses
 that the estimate leaves out from AC runs of the same circuit. The figures are from
 ``signoff sim signoff/mixer.toml budget --schematic`` and the simulated gain from ``signoff run
 signoff/mixer.toml``, both on the schematic.
