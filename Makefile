@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid test signoff check mix clean
+.PHONY: all setup gmid layout test signoff check mix crossings clean
 
 all: gmid
 
@@ -20,12 +20,17 @@ gmid: setup
 	python3 gmid/gmid.py
 	python3 gmid/plot.py
 
+# DRAWN CORE
+layout: setup
+	python3 layout/core.py
+	python3 layout/plot.py
+
 test: setup
 	python3 -m pytest -q tests
 
 # SIGN-OFF
 # each configuration is run whole; only SIGNOFF PASS is signed off, OPEN leaves the pending rows
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -35,9 +40,14 @@ signoff: setup
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: gmid test signoff
+check: gmid layout test signoff
 
-mix: setup
+# CROSSINGS
+# the short benches at the crossings of the specification's ranges, outside CI
+crossings: setup layout
+	signoff/crossings/run.sh build/crossings 4
+
+mix: setup layout
 	signoff sim signoff/mixer.toml mix --corner tt
 
 clean:

@@ -1,13 +1,15 @@
-lo_drive: LO buffer driving the switching quad from a 0 dBm 100 ohm source
+lo_drive: LO buffer driving the switching quad from the 100 ohm LO source
 
 * SUPPLY
 vdd vdd 0 {vdd}
 vidd vdd vdd_lob 0
 
 * LO SOURCE
-* 0 dBm available from 100 ohm differential, idle until 5 ns, then ramped up over 3 ns
-blo_p src_p 0 v = 0.447*min(max((time-5n)/3n, 0), 1)*sin(2*3.14159265*1.85e9*time)
-blo_n src_n 0 v = -0.447*min(max((time-5n)/3n, 0), 1)*sin(2*3.14159265*1.85e9*time)
+* available power from 100 ohm differential, 0 dBm nominal, idle until 5 ns, then ramped up over 3 ns
+.param plo_dbm = 0
+.param vlo = {sqrt(0.8*10**(plo_dbm/10))/2}
+blo_p src_p 0 v = {vlo}*min(max((time-5n)/3n, 0), 1)*sin(2*3.14159265*1.85e9*time)
+blo_n src_n 0 v = -{vlo}*min(max((time-5n)/3n, 0), 1)*sin(2*3.14159265*1.85e9*time)
 rsrc_p src_p lo_in_p 50
 rsrc_n src_n lo_in_n 50
 

@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
 * LO
-* 0 dBm available from 100 ohm differential
-.param vlo = {sqrt(0.8)/2}
+* available power from 100 ohm differential, 0 dBm nominal
+.param plo_dbm = 0
+.param vlo = {sqrt(0.8*10**(plo_dbm/10))/2}
 vlo_p slo_p 0 sin(0 {vlo} 1.85g 0 0 0)
 vlo_n slo_n 0 sin(0 {vlo} 1.85g 0 0 180)
 rlo_p slo_p lo_p 50

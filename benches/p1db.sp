@@ -13,6 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.qd_p) v(xdut.qd_n) v(xdut.qs_p) v(xdut.qs_n)
+save @m.xdut.xbias.xmc3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmc4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmc5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmc6.msky130_fd_pr__nfet_01v8[id]
 
 * LEVEL SWEEP
 * available power in dBm; the top levels bracket the expected P1dB near -10 dBm
@@ -30,8 +31,12 @@ foreach k 0 1 2 3 4 5 6 7
   let vds_a = min(v(xdut.qd_p), v(xdut.qd_n)) - v(xdut.qs_p)
   let vds_b = min(v(xdut.qd_p), v(xdut.qd_n)) - v(xdut.qs_n)
   let vds_min = min(vds_a, vds_b)
+  let qsink_p = @m.xdut.xbias.xmc3.msky130_fd_pr__nfet_01v8[id]
+  let qsink_n = @m.xdut.xbias.xmc4.msky130_fd_pr__nfet_01v8[id]
+  let fsink_p = @m.xdut.xbias.xmc5.msky130_fd_pr__nfet_01v8[id]
+  let fsink_n = @m.xdut.xbias.xmc6.msky130_fd_pr__nfet_01v8[id]
   set file = p1db_$k
-  wrdata {$file}.txt rf_d if_d vds_min
+  wrdata {$file}.txt rf_d if_d vds_min qsink_p qsink_n fsink_p fsink_n
   echo $&prf >> p1db_levels.txt
   destroy all
 end

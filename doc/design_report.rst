@@ -41,7 +41,9 @@ What changed and why:
   600 MHz at the follower gates, for about 43 dB at tt and 39 dB at ff_hot.
 - **Source followers.** As in section 4.6, NMOS followers drive the 2 kohm differential load. Each runs from a
   sink and keeps at least 0.25 V for it at ss_cold. The first cut raised the sink from the planned 0.75 mA to
-  1 mA, and the follower to 96 um, for gain.
+  1 mA, and the follower to 96 um, for gain. Closing the corners took it to 144 um.
+- **Longer RF pair.** At 1.62 V the RF pair keeps only about 0.5 V of Vds, and at L = 0.15 um its output
+  resistance then loads RT. The pair is 204/0.18 um at the same current density.
 
 Note that the gm/ID tables of the kit's nfet_01v8 give the RF pair about 0.81 V of Vgs at tt for 1/gm = 33 ohm
 at 2.5 mA (L = 0.15 um), more than the first node table assumed. The gate-side levels (v_rfcm, v_lob) are
@@ -105,10 +107,10 @@ The perfect-switch estimate is
   Av = (2/pi) RC/(1/gm + RE) RT/(RT + 1/gm_sw)
 
 with RT the transconductor load and 1/gm_sw the source impedance of the conducting switch. The budget bench
-takes gm, gm_sw, RT and RC from the operating point with the quad held (gates at v_lob +- 0.35 V), RE as drawn (20 ohm), and the losses
-that the estimate leaves out from AC runs of the same circuit. The figures are from
-``signoff sim signoff/mixer.toml budget --schematic`` and the simulated gain from ``signoff run
-signoff/mixer.toml``, both on the schematic.
+takes gm, gm_sw, RT and RC from the operating point with the quad held (gates at v_lob +- 0.35 V), RE as drawn,
+and the losses that the estimate leaves out from AC runs of the same circuit. The budget bench probes devices by
+name, so it runs on the schematic only: ``signoff sim signoff/mixer.toml budget --schematic``. The transient gain
+beside it is from ``signoff sim signoff/mixer.toml mix --schematic`` at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -118,51 +120,51 @@ signoff/mixer.toml``, both on the schematic.
      - ss_cold
      - ff_hot
    * - gm of the RF pair, 1/gm (ohm)
-     - 31.7
-     - 28.3
-     - 35.2
+     - 29.9
+     - 26.9
+     - 33.5
    * - gm_sw of a conducting switch, 1/gm_sw (ohm)
      - 128
      - 113
-     - 136
+     - 138
    * - RT, RC (ohm)
-     - 240, 530
-     - 266, 587
-     - 212, 468
+     - 240, 543
+     - 266, 600
+     - 212, 479
    * - Perfect-switch estimate (dB)
-     - 12.6
-     - 14.7
-     - 10.3
+     - 13.1
+     - 15.1
+     - 10.8
    * - Current split into the quad at 1.9 GHz, simulated (resistive)
-     - 0.52 (0.65)
-     - 0.55 (0.70)
-     - 0.50 (0.61)
+     - 0.60 (0.65)
+     - 0.61 (0.70)
+     - 0.58 (0.61)
    * - Input coupling and termination (dB)
-     - -0.6
-     - -0.5
-     - -0.8
+     - -0.9
+     - -0.7
+     - -1.2
    * - First IF pole at 50 MHz (dB)
-     - -0.6
-     - -0.8
+     - -0.7
+     - -0.9
      - -0.4
    * - Followers into 2 kohm (dB)
-     - -1.2
      - -1.1
-     - -1.4
+     - -1.0
+     - -1.3
    * - Conversion gain, transient (dB)
-     - 9.0
-     - 11.0
-     - 6.6
+     - 10.4
+     - 12.1
+     - 8.0
 
-The capacitive part of the split costs 1.9 dB at tt, and it is the largest loss that the estimate does not hold.
-Summing the listed losses gives 8.2 dB at tt against 9.0 dB from the transient, because during the LO crossings
-both switches of a pair conduct and the quad's source impedance is lower than that of one switch.
+RE is the drawn body, 15.3 ohm a half (see "Resistor heads" below). The capacitive part of the split costs 0.8 dB
+at tt, and summing the listed losses gives 9.6 dB against 10.4 dB from the transient, because during the LO
+crossings both switches of a pair conduct and the quad's source impedance is lower than that of one switch.
 
 Operating point
 ===============
 
 Node voltages with the LO running and RF idle, averaged or taken as extremes over 20 ns, from
-``signoff sim signoff/mixer.toml op`` on the schematic. The plan's targets are in parentheses.
+``signoff sim signoff/mixer.toml op`` on the extracted core. The plan's targets are in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -172,48 +174,449 @@ Node voltages with the LO running and RF idle, averaged or taken as extremes ove
      - ss_cold, 1.62 V
      - ff_hot, 1.98 V
    * - RF sink top
-     - 0.49 (0.50)
+     - 0.50 (0.50)
      - 0.48 (0.50)
      - 0.50 (0.50)
    * - RF gate, v_rfcm
-     - 1.28 (1.05)
+     - 1.30 (1.05)
      - 1.34 (1.24)
-     - 1.21 (0.95)
+     - 1.26 (0.95)
    * - RF drain
      - 1.21 (1.20)
      - 0.96 (0.96)
      - 1.46 (1.45)
    * - v_lob
-     - 1.07
-     - 1.13
-     - 1.00
-   * - Quad gate high
-     - 1.43 (1.25)
-     - 1.47 (1.28)
-     - 1.38 (1.27)
-   * - Quad source on the plateau
-     - 0.58 (0.75)
-     - 0.53 (0.60)
-     - 0.63 (0.85)
-   * - Quad source in the LO crossings
-     - 0.49 (at least 0.45)
-     - 0.41 (at least 0.45)
-     - 0.55 (at least 0.45)
+     - 1.17
+     - 1.23
+     - 1.11
+   * - Quad gate high, low
+     - 1.53, 0.83 (1.25)
+     - 1.57, 0.88 (1.28)
+     - 1.49, 0.76 (1.27)
+   * - Quad source, highest and lowest over the LO cycle
+     - 0.66, 0.57 (0.75)
+     - 0.61, 0.50 (0.60)
+     - 0.72, 0.65 (0.85)
    * - Quad drain
-     - 1.48 (1.48)
-     - 1.26 (1.26)
+     - 1.47 (1.48)
+     - 1.25 (1.26)
      - 1.70 (1.70)
    * - IF output
-     - 0.75 (0.88)
-     - 0.46 (0.46)
-     - 1.05 (1.25)
+     - 0.77 (0.88)
+     - 0.47 (0.46)
+     - 1.07 (1.25)
    * - Supply current (mA)
-     - 10.8
-     - 10.5
-     - 11.1
+     - 10.9
+     - 10.6
+     - 11.4
 
-The gate-side levels sit 0.1 to 0.25 V above the plan, because the kit's nfet_01v8 needs about 0.8 V of Vgs where
-the plan took 0.5 V. The quad source is set by the v_lob replica, 0.25 V over a switch's Vgs, so it lands lower
-than planned. That gives the quad more Vds, and the least Vds at the P1dB level is 0.60 V at tt. At ss_cold the
-source dips to 0.41 V in the LO crossings, under the plan's 0.45 V. The gain and drop rows hold at ss_cold, but
-the sink's behaviour in the dip has not been looked at on its own yet.
+The gate-side levels sit above the plan, because the kit's nfet_01v8 needs about 0.8 V of Vgs where the plan took
+0.5 V. The v_lob replica now drops 0.35 V over a switch's Vgs, so the quad source stays at 0.50 V or more in the
+LO crossings at ss_cold (0.41 V in the first cut), and the gate high reaches 1.57 V, above the plan's 1.4 V. The
+quad keeps 0.64 V of Vds at ss_cold, and its largest terminal voltage is held by the quad_terminal_voltage rows.
+
+Gain over the ranges
+====================
+
+The first cut gave 5.58 dB at ff, low R and C, 85 C and 1.62 V. Runs of the mix bench at tt, each with one
+quantity moved, located the spread:
+
+- res and cap corners: -1.32 dB at low R and C, +0.72 dB at high, because the gain goes with RC and with the RT
+  share of the current split;
+- temperature: -0.71 dB at 85 C and +1.06 dB at -40 C;
+- supply: -0.14 dB at 1.62 V and +0.10 dB at 1.98 V, growing to about 1 dB at fast, low R and C and 85 C.
+
+Holding the LO buffer at 1.8 V while the rest ran at 1.62 V moved the gain by -0.07 dB at the worst crossing, so
+the gate swing that the divider takes from vdd is not the cause. Raising only the RF pair's load supply by
+0.36 V gave +0.74 dB there. The RF pair (L = 0.15 um) had about 0.5 V of Vds at 1.62 V, and its output
+resistance sat beside RT.
+
+Each lever below was applied alone to the circuit of its time and run with the mix bench on the schematic at tt
+and at the worst crossing (ff, low R and C, 85 C, 1.62 V). The RT lever was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 46
+
+   * - Lever
+     - tt (dB)
+     - worst (dB)
+     - Choice
+   * - RF pair 170/0.15 to 204/0.18 um, same current density
+     - +0.6
+     - +1.4
+     - taken; it removes most of the supply sensitivity
+   * - RC 530 to 545 ohm (l = 8.3 um)
+     - +0.17
+     - +0.17
+     - taken; the drop is 0.381 V at slow, high R and C, 85 C (0.384 V for 548 ohm, +0.25 dB, left)
+   * - Followers 96 to 144 um at 1 mA
+     - +0.06
+     - +0.09
+     - taken, after the RF pair change (+0.18 and +0.2 dB before it)
+   * - RE 20 to 15 ohm a half
+     - +0.8
+     - +0.65
+     - left; P1dB at tt would fall about as much as the gain rises, to about -10.9 dBm (estimate)
+   * - RE as metal or res_high_po
+     - 
+     - 
+     - left; metal moves by 0.32 %/K (about -0.3 dB at 85 C), and res_high_po's modelled ends are 68 ohm
+   * - Quad switches 48 to 64 um
+     - +0.11
+     - +0.2
+     - left; a third more load on the LO buffer
+   * - Ctune 24.5 to 20 um (first pole higher)
+     - +0.12
+     - +0.07
+     - left; sum-product rejection at ff_hot is the smallest margin after gain
+   * - Follower output resistor 25 to 6 ohm
+     - +0.14
+     - +0.14
+     - left; it keeps the 0.2 pF pin load off the follower source
+   * - LO buffer held at 1.8 V (probe)
+     - 
+     - -0.07
+     - no change; the divider's swing is not the cause
+   * - RT 240 to 360 ohm with a third of the RF current from a PMOS source (estimate)
+     - 
+     - about +1.1
+     - left; the resistive split rises from 0.65 to 0.74, but the source adds noise and drain capacitance on a
+       node whose split is already capacitive
+   * - v_lob replica drop 0.25 to 0.35 V, bias decoupling to vdd
+     - 
+     - -0.07
+     - taken, for the sinks and the start-up (below)
+
+The gain now moves by -0.15 dB at 1.62 V and -0.73 dB at 85 C at tt on the schematic.
+
+Corners and crossings
+=====================
+
+``make crossings`` runs mix, lo_margin, startup, lo_drive and lo_loop at eight crossings of the specification's
+ranges, with rf_gm and lo_quad extracted, and mix once more on the schematic
+(``signoff/crossings/run.sh build/crossings 4``, 9 minutes on 8 cores). Its last run, on the final circuit, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 9 9 9 9 9
+
+   * - Crossing (transistors, R and C, temperature, supply)
+     - gain, extracted (dB)
+     - gain, schematic (dB)
+     - drop (V)
+     - gain shift at -6 dBm LO (dB)
+     - quad max (V)
+     - settling (ns)
+     - loop margin (deg)
+   * - ff, low, 85 C, 1.62 V
+     - 6.89
+     - 7.57
+     - 0.281
+     - 0.007
+     - 1.549
+     - 158
+     - 92.1
+   * - ss, high, 85 C, 1.62 V
+     - 9.58
+     - 10.37
+     - 0.381
+     - 0.003
+     - 1.592
+     - 238
+     - 91.6
+   * - tt, low, 85 C, 1.62 V
+     - 7.41
+     - 8.09
+     - 0.282
+     - 0.010
+     - 1.581
+     - 159
+     - 88.0
+   * - ff, low, -40 C, 1.98 V
+     - 9.81
+     - 10.29
+     - 0.270
+     - 0.004
+     - 1.872
+     - 152
+     - 94.7
+   * - ss, low, 85 C, 1.62 V
+     - 7.62
+     - 8.29
+     - 0.283
+     - 0.010
+     - 1.599
+     - 160
+     - 90.0
+   * - ss, low, -40 C, 1.98 V
+     - 9.48
+     - 10.02
+     - 0.271
+     - 0.006
+     - 1.931
+     - 157
+     - 85.6
+   * - ff, high, 85 C, 1.62 V
+     - 8.74
+     - 9.58
+     - 0.377
+     - 0.006
+     - 1.542
+     - 235
+     - 93.5
+   * - ff, high, -40 C, 1.98 V
+     - 11.85
+     - 12.47
+     - 0.360
+     - 0.003
+     - 1.910
+     - 229
+     - 95.3
+
+No crossing misses a locked row or a row of the project's own. The stretch gain row (9 dB, typical only) is
+printed as missed at four crossings (three of them on the schematic too), where it does not apply. The LO gate swing stays between 0.61 and 0.79 V peak
+to peak, the 20 to 80 percent edges under 47 ps and the duty error under 1.2 percent (lo_drive). lo_drive's own
+quad_vmax_v reads 1.98 V at the 1.98 V crossings, because its stand-alone quad has no current and its drains sit
+at vdd against the bulk.
+
+Three crossings are kept as rows of signoff/mixer.toml: conversion gain at ff_hot with vdd = 1.62 V, the quad
+load drop at ss_cold with temp = 85 C (at most 0.39 V), and the quad terminal voltage at ff_hot with
+temp = -40 C. A fourth, the quad terminal voltage at ss_cold with vdd = 1.98 V, came from the review of the
+changed plan.
+
+Start-up and the supply ramp
+============================
+
+The startup bench ramps vdd, the reference and the LO together over 50 ns. The quad_terminal_voltage rows take
+the largest voltage between any two terminals of a quad switch, the bulk at 0 V included. With the cascode gate
+line and v_lob decoupled to vdd (MIM capacitors), both follow the ramp, the sinks conduct early, and the largest
+terminal voltage is 1.74, 1.59 and 1.90 V at tt, ss_cold and ff_hot, and 1.87 V at ff, -40 C, 1.98 V (signoff
+run). At ss, high R and C, -40 C and 1.98 V it is 1.952 V (``signoff sim signoff/crossings/crossings.toml startup
+--corner ss_cold --at vdd=1.98``), 8 mV under the project's limit.
+
+A 10 ns ramp gives 1.979 to 1.980 V at ff_hot, at ff with -40 C and at ss_cold with 1.98 V: the bias lines
+cannot charge in 10 ns, and the quad drains sit at vdd against the bulk. That is at the 1.98 V rating and not
+over it, but it misses the project's 20 mV margin, so the datasheet will ask for a supply ramp of at least 50 ns.
+
+Compression and the sinks
+=========================
+
+The p1db bench steps the RF level through -30, -20, -16, -13, -11, -9, -7 and -4 dBm. At each corner it prints
+the least current of each quad sink and follower sink over the RF cycle at the last level under 1 dB. The sink
+current dips at every LO crossing even at idle, so the bench holds the loaded run against the idle (-30 dBm) run
+at the same instant, and prints the largest fall as a percentage of the idle mean. It also prints the same fall
+at -11 dBm, the project's P1dB target, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - p1db bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - P1dB, extracted (dBm)
+     - -10.08
+     - -10.95
+     - -8.92
+   * - P1dB, schematic (dBm)
+     - -10.38
+     - -11.37
+     - -9.18
+   * - Least quad Vds at the last level under 1 dB, extracted (V)
+     - 0.52
+     - 0.31
+     - 0.70
+   * - Quad sink fall, extracted (percent)
+     - 1.54
+     - 1.87
+     - 2.92
+   * - Follower sink fall, extracted (percent)
+     - 0.44
+     - 3.32
+     - 0.56
+   * - Quad sink fall at -11 dBm, extracted (percent)
+     - 1.54
+     - 1.87
+     - 2.31
+
+The last level under 1 dB is -11 dBm at all three corners, so both readings agree there except at ff_hot, where
+it is -9 dBm.
+
+LO margin
+=========
+
+The first two stages of each LO buffer phase are low-threshold devices. The lo_margin bench runs the mix deck at
+0 and -6 dBm of available LO, and the gain moves by 0.006, 0.004 and 0.003 dB at tt, ss_cold and ff_hot and by
+at most 0.010 dB at the crossings. At ss_cold the gain holds within 0.02 dB down to -14 dBm (mix bench with
+``--at plo_dbm=-14``).
+
+The drawn core
+==============
+
+``layout/core.py`` draws rf_gm (159.2 x 128.4 um) and lo_quad (57.0 x 56.6 um) with gdstk, and
+``layout/plot.py`` draws ``doc/layout.png`` from the GDS.
+
+- The RF pair is four interdigitated quarters in A B B A order, each in its own isolated p-well with a dummy
+  finger at each end, in one deep n-well tied to vdd through its n-well ring. Each source strap also touches its
+  p-well tap, so body and source are one net.
+- RT is six res_high_po stripes, dummies at both ends, the legs of the two sides interleaved. The input and
+  coupling capacitors are MIM pairs mirrored about the pair's axis.
+- RE is one 24 um stripe on the pair's axis holding both halves, tapped between them in plain poly.
+- The quad's four switches sit in one cross-coupled common-centroid row, with RC and the tuning capacitors
+  mirrored about it.
+
+Both cells are clean in Magic DRC and match in netgen LVS (``signoff run signoff/rf_gm.toml``,
+``signoff run signoff/lo_quad.toml``), and every bench of signoff/mixer.toml simulates their capacitance-only
+extraction. Each cell has one row of its own: rf_gm's transconductance into 130 ohm at 1.9 GHz (at least
+9.4 mS) and lo_quad's 50 MHz output voltage over a 1.9 GHz input current (at least 251 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rf_gm, gm (mS), schematic / extracted
+     - 11.95 / 11.58
+     - 12.71 / 12.30
+     - 10.64 / 10.35
+   * - lo_quad, transimpedance (ohm), schematic / extracted
+     - 313 / 301
+     - 339 / 327
+     - 281 / 270
+
+The top level keeps 10 fF for each route between blocks (20 fF on v_lob). Magic gives no junction for an
+isolated p-well, so each RF pair source keeps the p-well to deep n-well junction as a fixed capacitor: the two
+wells of a side hold 235 um2 and 87 um of edge, which the kit's diode gives as 84 fF at 1.3 V of reverse bias.
+The follower p-wells keep the first cut's estimate (102 fF a side with wiring), as if_buffer is not drawn.
+
+Resistor heads
+==============
+
+The kit's res_generic_po model holds only the body under the resistor marker. Each head adds the poly between
+marker and contacts (0.56 um) and its contacts (145 ohm each at tt, rcp1 in the kit's typical R and C file), and
+a capacitance-only extraction shows neither. The first drawn rf_gm lost most of its degeneration to this (see
+the design faults). The RE and termination heads are now counted by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Per half (ohm)
+     - RE, 24 um wide
+     - termination, 12 um wide
+   * - Body as drawn and simulated
+     - 15.3
+     - 38.5
+   * - Heads, poly and two rows of contacts
+     - 2.4 (one head)
+     - 9.8 (two heads)
+   * - Tap, half of 0.5 um of plain poly
+     - 0.5
+     - 
+   * - Source contacts, straps and bus
+     - 1.2
+     - 0.3
+   * - Total
+     - 19.4
+     - 48.6
+
+The totals are the values that the first cut was designed and simulated with. A schematic run with these
+additions as plain resistors (outside the sign-off, as netgen refuses ideal elements) gives 9.87 dB at tt and
+7.18 dB at the worst crossing, against 10.39 and 7.57 dB for the schematic without them. The figures of the
+sign-off are therefore about 0.4 to 0.5 dB high in gain, and about as much low in P1dB, against a circuit with
+its heads. With that taken off, the conversion gain row keeps 6.9 dB at ff_hot and the worst crossing 6.5 dB.
+
+Magic's own resistance extraction was also tried on rf_gm (``parasitics = "rc"`` in a copy of
+signoff/rf_gm.toml, outside the sign-off). It gives 8.97 mS at tt and 8.18 mS at ff_hot, against 11.58 and
+10.35 mS capacitance-only. Shorting its resistors net by net puts 1.4 dB in the source nets and 0.7 dB in the
+gate nets. The hand count above gives 1.2 dB less in the source nets, and a schematic run with 25 ohm in series
+with each gate (the hand count of 34 fingers of 6 um, contacted at one end) loses 0.12 dB. The difference is not
+explained yet and stands in signoff/pending.
+
+Schematic against extracted
+===========================
+
+Each locked and project row at the three corners, from ``signoff run signoff/mixer.toml`` (extracted core) and
+from ``signoff sim signoff/mixer.toml BENCH --corner C --schematic`` for each bench (schematic). Neither holds the
+resistor heads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - tt: schematic, extracted, difference
+     - ss_cold
+     - ff_hot
+   * - Conversion gain (dB)
+     - 10.39, 9.70, -0.69
+     - 12.15, 11.50, -0.65
+     - 7.95, 7.31, -0.64
+   * - Gain at 1.62 V (ff_hot) and at 85 C (ss_cold) (dB)
+     - 
+     - 10.37, 9.58, -0.79
+     - 7.57, 6.89, -0.68
+   * - Input P1dB (dBm)
+     - -10.38, -10.08, +0.30
+     - -11.37, -10.95, +0.42
+     - -9.18, -8.92, +0.26
+   * - Sum-product rejection (dB)
+     - 39.76, 40.07, +0.31
+     - 42.94, 43.17, +0.23
+     - 36.02, 36.40, +0.38
+   * - Output offset, mean plus 3 sigma of 30 samples (mV)
+     - 9.8, 12.6, +2.8
+     - 
+     - 
+   * - Supply current (mA)
+     - 10.89, 10.92, +0.03
+     - 10.59, 10.62, +0.03
+     - 11.39, 11.41, +0.02
+   * - Quad load drop, larger load (V)
+     - 0.324, 0.324, 0
+     - 0.362, 0.362, 0
+     - 0.284, 0.284, 0
+   * - Drop at 85 C, ss_cold (V)
+     - 
+     - 0.381, 0.381, 0
+     - 
+   * - LO loop phase margin (deg)
+     - 89.3, 89.3, 0
+     - 86.0, 86.0, 0
+     - 93.3, 93.3, 0
+   * - Start-up settling (ns)
+     - 188, 197, +9
+     - 225, 234, +9
+     - 151, 158, +7
+   * - Quad terminal voltage (V)
+     - 1.717, 1.736, +0.019
+     - 1.604, 1.588, -0.016
+     - 1.874, 1.896, +0.022
+   * - Quad terminal voltage at -40 C (ff_hot), at 1.98 V (ss_cold) (V)
+     - 
+     - 1.932, 1.952, +0.020
+     - 1.848, 1.872, +0.024
+   * - Gain shift at -6 dBm LO (dB)
+     - 0.006, 0.006, 0
+     - 0.005, 0.004, -0.001
+     - 0.001, 0.003, +0.002
+   * - Quad sink fall (percent)
+     - 2.26, 1.54, -0.72
+     - 1.87, 1.87, 0
+     - 3.24, 2.92, -0.32
+   * - Follower sink fall (percent)
+     - 0.49, 0.44, -0.05
+     - 2.44, 3.32, +0.88
+     - 0.46, 0.56, +0.10
+   * - SSB noise figure, .noise estimate (dB, stretch)
+     - 16.68, 17.00, +0.32
+     - 16.09, 16.37, +0.28
+     - 17.50, 17.83, +0.33
+
+Extraction costs 0.64 to 0.79 dB of gain, nearly all of it in the capacitance that the drawn cells add at the RT
+and quad source nodes, where it takes a share of the 1.9 GHz current. In rf_gm Magic assigns each diffusion's
+whole area to one device, so the RF drains carry 69 um2 and 485 um of junction against 30 um2 and 214 um in the
+schematic, and the wiring adds about 140 fF on each RT node. The offset grows from 9.8 to 12.6 mV. The specification
+takes the offset on the schematic transistors, and the extracted figure is the stricter of the two.

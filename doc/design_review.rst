@@ -2,10 +2,13 @@
 Design review
 =============
 
-The plan went through one review round before design work, by reading and arithmetic only, against the specification. The
-table keeps each fault that the review could show, its fix, and the run that covers it, with the result of that
-run today. All results are from the schematic transistors (no layout is drawn yet). Runs are named by the
-command that made them, and "signoff run" stands for ``signoff run signoff/mixer.toml``.
+The plan went through one review round before design work, by reading and arithmetic only, against the specification.
+The first cut was then reviewed with reruns of its benches at crossings of the ranges, and the changes that closed
+the corners and drew the core were read again by a fresh reviewer given only the specification and the changed
+plan. Each table keeps the faults that a round could show, their fixes, and the run that covers each, with the
+result of that run today. Runs are named by the command that made them, and "signoff run" stands for
+``signoff run signoff/mixer.toml``, whose benches simulate rf_gm and lo_quad from their capacitance-only
+extraction ("extracted").
 
 The IP has no logic, so the review had no logic sequences to check, and there is no logic fault.
 
@@ -26,36 +29,35 @@ The IP has no logic, so the review had no logic sequences to check, and there is
      - 6 pF input coupling, RF pair in isolated p-wells with body tied to source, short cascodes at the quad
        sinks, 2RE = 40 ohm, a budget per corner
      - mix bench, conversion_gain row; budget bench for the estimate against simulation
-     - 9.04 dB tt, 11.02 dB ss_cold, 6.56 dB ff_hot (signoff run). Met, with 0.56 dB left at ff_hot. The
-       perfect-switch estimate is 12.6 dB at tt (design report)
+     - 9.70 dB tt, 11.50 dB ss_cold, 7.31 dB ff_hot, extracted (signoff run). Met. The perfect-switch estimate
+       is 13.1 dB at tt (design report)
    * - R2
      - Quad source budgeted at its idle level, leaving 0.1 V of Vds at P1dB
      - serious
      - Source budgeted on the LO plateau, capacitive divider to 0.6 to 0.8 V pp at the gates
      - p1db bench (quad's least Vds), input_p1db row; op bench
-     - P1dB -10.2 dBm, least quad Vds 0.60 V at the last level under 1 dB (signoff run). The gate high is
-       1.43 V at tt and 1.47 V at ss_cold, above the plan's 1.4 V, because the switches need 0.85 V of Vgs
-       (op bench; see the design report)
+     - P1dB -10.08 dBm, least quad Vds 0.52 V at the last level under 1 dB, extracted (signoff run). The gate
+       high is 1.53 V at tt and 1.57 V at ss_cold, above the plan's 1.4 V, because the switches need 0.85 V of
+       Vgs and the quad source now sits 0.35 V over it (op bench; design report)
    * - R3
      - LO start lifts the quad gates to about 2.4 V at ff_hot
      - serious
      - The reduced gate swing of R2
-     - startup bench, quad_terminal_voltage row (the project's own, at most 1.98 V)
-     - 1.80 V tt, 1.66 V ss_cold, 1.979 V ff_hot (signoff run). Met, with under 1 mV left at ff_hot, where
-       the quad drains sit at vdd while the quad is still off during the ramp
+     - startup bench, quad_terminal_voltage rows (the project's own, at most 1.96 V)
+     - 1.74 V tt, 1.59 V ss_cold, 1.90 V ff_hot, extracted (signoff run); see R14
    * - R4
      - RF sink without compliance at ff_hot, its drain capacitance shunting RE
      - serious
      - v_rfcm from a replica that holds the RF sources near 0.5 V at every corner
      - op bench at three corners; mix bench at ss_cold and ff_hot
-     - RF sink top 0.489, 0.477 and 0.499 V; RF pair Vds 0.72, 0.48 and 0.97 V at tt, ss_cold and ff_hot
-       (``signoff sim signoff/mixer.toml op``)
+     - RF sink top 0.50, 0.48 and 0.50 V; RF pair Vds 0.71, 0.48 and 0.96 V at tt, ss_cold and ff_hot,
+       extracted (``signoff sim signoff/mixer.toml op``)
    * - R5
      - Start-up judged on a state the silicon never has (equal LO phases, reference on at vdd = 0)
      - serious
      - vdd, the reference and the LO ramp together over 50 ns; settling judged on per-LO-period averages
      - startup bench, startup row
-     - 151, 185 and 116 ns at tt, ss_cold and ff_hot against 1000 ns (signoff run)
+     - 197, 234 and 158 ns at tt, ss_cold and ff_hot against 1000 ns, extracted (signoff run)
    * - R6
      - The IIP3 run cannot resolve its tones in a 40 ns window
      - serious
@@ -73,13 +75,184 @@ The IP has no logic, so the review had no logic sequences to check, and there is
      - minor
      - None: the extracted core keeps every device's mismatch and adds the layout's asymmetry
      - output_offset row
-     - 9.4 mV at 3 sigma of 30 samples at tt, on the schematic (signoff run)
+     - 12.6 mV (mean plus 3 sigma of 30 samples at tt) on the extracted core (signoff run), 9.8 mV on the
+       schematic (``signoff sim signoff/mixer.toml offset --corner tt --schematic``)
    * - R9
      - The model's offset is zero without mismatch
      - minor
      - Vos defaults to the systematic offset, and the datasheet gives the 3 sigma value
      - datasheet
      - Open: the model and the datasheet are not built yet
+
+
+Review of the first cut
+=======================
+
+The benches of the first cut were rerun on the schematic at the three CI corners and at crossings of the
+specification's ranges. Crossings are named by transistors, R and C, temperature and supply. Today's results are
+extracted unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result today
+   * - R10
+     - Gain 5.58 dB at ff, low R and C, 85 C, 1.62 V (6.56 dB at ff_hot), with the core not drawn yet
+     - fatal
+     - RF pair 204/0.18 um for output resistance at low Vds, RC 545 ohm, followers 144 um, after locating the
+       supply and resistor sensitivity (design report, "Gain over the ranges")
+     - make crossings (mix, extracted and schematic); conversion_gain and conversion_gain_fast_hot_low_supply
+       rows
+     - 6.89 dB at ff, low R and C, 85 C, 1.62 V; 7.57 dB there on the schematic; at least 7.4 dB at every other
+       crossing (make crossings). 7.31 dB at ff_hot (signoff run). About 0.4 dB of each is resistor heads that
+       no extraction here holds (N1)
+   * - R11
+     - Mean quad load drop 0.371 V at ss, high R and C, 85 C, 1.62 V, leaving little room for more RC
+     - serious
+     - Every gain step keeps the drop at most 0.39 V at the high-R, hot crossings; RC stopped at 545 ohm
+     - quad_load_drop_slow_hot row (ss_cold at 85 C); make crossings
+     - 0.381 V at ss, high R and C, 85 C (signoff run); 0.377 V at ff, high R and C, 85 C, 1.62 V (make
+       crossings)
+   * - R12
+     - At -10 dBm the quad source falls to 0.30 V at ss_cold and the quad sink current from 0.60 to 0.48 mA
+     - serious
+     - The v_lob replica drops 0.35 V, so the quad source sits near 0.65 V and at 0.50 V or more in the LO
+       crossings; the p1db bench prints the sink's fall against idle
+     - p1db at all three corners; quad_sink_drop row (at most 5 percent)
+     - 1.54, 1.87 and 2.92 percent at tt, ss_cold and ff_hot at the last level under 1 dB (signoff run).
+       P1dB -10.08, -10.95 and -8.92 dBm
+   * - R13
+     - The IF output at 0.24 V at -10 dBm at ss_cold, the follower sink falling by 5 percent
+     - serious
+     - As R12; followers 144 um
+     - p1db at all three corners; follower_sink_drop row
+     - 0.44, 3.32 and 0.56 percent (signoff run)
+   * - R14
+     - 1.9794 V across a quad switch at ff_hot, the drains at vdd while the sinks are still off
+     - serious
+     - The cascode gate line and v_lob decoupled to vdd (MIM), so the sinks and quad gates follow the ramp
+     - quad_terminal_voltage rows at every corner, at ff with -40 C and at ss with 1.98 V; make crossings
+     - 1.74, 1.59, 1.90 V at the corners, 1.87 V at ff, -40 C, 1.98 V, 1.95 V at ss, -40 C, 1.98 V, at most
+       1.93 V at the crossings, with the 50 ns ramp. A 10 ns ramp gives 1.98 V (N2)
+   * - R15
+     - The LO chain stops at ss_cold with -6 dBm of LO (gain -62 dB); the LO port has no 100 ohm match
+     - serious
+     - Low-threshold first two stages of each LO phase (42 uA and 17.7 dB at slow, -40 C, 1.62 V against
+       1.5 uA and -5 dB); the LO input stays unterminated and the datasheet will give its impedance
+     - lo_power_margin row at every corner; lo_margin at every crossing
+     - At most 0.006 dB at the corners and 0.010 dB at the crossings (signoff run, make crossings); the gain
+       holds to -14 dBm at ss_cold. The input impedance is not stated yet (datasheet)
+   * - R16
+     - The isolated p-well junctions are estimated capacitors, and extraction gives none
+     - minor
+     - Deep n-well tied to vdd through its ring; the RF pair's junction recomputed from the drawn wells (84 fF
+       a source) and kept at the top level
+     - mix on the extracted core
+     - Drawn and met; the follower wells keep their estimate until if_buffer is drawn
+
+Review of the changed plan
+==========================
+
+The changes that closed the corners and drew the core (RF pair length, RC, quad source level, bias decoupling to
+vdd, followers, the low-threshold LO input stages, the drawn core, the new rows) were read by a reviewer given
+only the specification and the changed plan, by reading and arithmetic. It found three serious and nine minor
+faults and none fatal, and judged the RF pair, RC, follower and LO buffer changes sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result today
+   * - N1
+     - Capacitance-only extraction leaves out series resistance in the degeneration path; 3.4 ohm a side uses up
+       the worst crossing's margin
+     - serious
+     - A resistance extraction put about 29 ohm between the first rf_gm's sources and each RE body. RE redrawn as one
+       tapped 24 um stripe, wide source buses, wide termination; bodies shortened by the hand-counted heads
+     - hand count and a schematic run with the heads (design report, "Resistor heads")
+     - Gain with heads 9.87 dB at tt, 7.18 dB at the worst crossing (schematic). Magic's resistance extraction
+       of rf_gm still gives 2.2 dB less gm than capacitance only, not explained; open in signoff/pending
+   * - N2
+     - Start-up depends on the ramp; ss, -40 C, 1.98 V not in a row; the row must name its terminal pairs
+     - serious
+     - Decoupling capacitors are MIM; the row takes every terminal pair with the bulk; a row at ss with 1.98 V
+     - quad_terminal_voltage_slow_high_supply row; startup at a 10 ns ramp
+     - 1.952 V at ss, -40 C, 1.98 V with the 50 ns ramp; 1.979 to 1.980 V with a 10 ns ramp, at the rating but
+       over the project's 1.96 V, so the datasheet will ask for at least 50 ns
+   * - N3
+     - The sink row reads at a level that moves with the corner
+     - serious
+     - The p1db bench also prints the sink falls at -11 dBm at every corner
+     - p1db bench
+     - The last level under 1 dB is -11 dBm at tt and ss_cold; at -11 dBm the falls are at most 2.31 and 3.32
+       percent
+   * - N4
+     - The operating point table predates the changes; thin quad headroom at ss, high R, 85 C, 1.62 V
+     - minor
+     - Table rerun on the extracted core; the p1db bench prints the least quad Vds
+     - op bench; p1db at three corners
+     - Table updated (design report). Least quad Vds at the last level under 1 dB is 0.31 V at ss_cold
+   * - N5
+     - The load drop row checks a mean while the specification bounds each load
+     - minor
+     - None needed: the row takes the larger of the two loads' mean drops, and the ss_cold corner carries
+       high R
+     - quad_load_drop rows
+     - 0.362 V at ss_cold and 0.381 V at ss_cold with 85 C. Mismatch of the loads is not run on this row
+   * - N6
+     - The offset row runs on the extracted core while the specification takes it on the schematic
+     - minor
+     - Both are run
+     - output_offset row (extracted); offset --schematic
+     - 12.6 mV extracted, 9.8 mV schematic, both against 30 mV
+   * - N7
+     - P1dB only on the schematic, and the hard-clip estimate (-7.8 dBm) does not explain -10.6 dBm
+     - minor
+     - P1dB is now taken on the extracted core; the compression mechanism is left to the model's fit
+     - input_p1db row
+     - -10.08 dBm extracted. The mechanism is not yet identified
+   * - N8
+     - The item effects do not add up to the ss_cold gain
+     - minor
+     - Effects tabulated per lever at tt and the worst crossing; schematic and extracted tables at every corner
+     - design report
+     - The lever table was run at tt and the worst crossing only, not at ss_cold
+   * - N9
+     - The follower current is given as 1 mA and 0.75 mA in different places
+     - minor
+     - The followers run at 1 mA since the first cut; the design report says so
+     - mix bench, supply current
+     - 10.92 mA at tt
+   * - N10
+     - The low-threshold stages' current at ff_hot and with the LO off is not given
+     - minor
+     - lo_drive prints the LO buffer current with the LO running and idle
+     - lo_drive
+     - 2.05 mA running and 0.83 mA idle at ff, low R and C, 85 C, 1.62 V; 2.72 and 1.35 mA at ff, high R and C,
+       -40 C, 1.98 V (make crossings)
+   * - N11
+     - LO duty cycle at the skewed sf and fs corners, and the LO input impedance not given
+     - minor
+     - Duty error printed at every crossing; impedance to the datasheet
+     - lo_drive
+     - At most 1.2 percent at the crossings. sf and fs are not run, and the impedance is not stated yet
+   * - N12
+     - The p-well area given fits one well a device, so the pair would not be common-centroid
+     - minor
+     - None needed: each side has two of the four ABBA quarter wells, 117.5 um2 each
+     - layout/core.py, doc/layout.png
+     - Drawn as A B B A
 
 Findings from the first simulations
 ===================================

@@ -73,3 +73,67 @@ The mix bench at tt gave 8.4 dB against the plan's 10.2 dB, and 6.03 dB at ff_ho
 - Fix: the tuning capacitance was cut to 1.2 pF per side (first pole near 200 MHz) and the followers went to
   96 um at 1 mA. The gain is now 9.0 dB at tt and 6.6 dB at ff_hot, for 0.5 mA more supply current and 4 dB
   less sum-product rejection (35.4 dB at ff_hot).
+
+Gain under 7 dB at fast, hot and low supply
+===========================================
+
+The mix bench at ff, low R and C, 85 C and 1.62 V gave 5.58 dB on the schematic, and 6.56 dB at ff_hot.
+
+- Cause: the gain fell by 0.14 dB per 0.18 V of supply at tt and by more at fast and hot, because the RF pair
+  (L = 0.15 um) had only about 0.5 V of Vds at 1.62 V, and its output resistance then sat beside RT. The
+  resistor corners moved the gain by -1.3 and +0.7 dB at tt, since the gain goes with RC and with the RT share
+  of the current split.
+- Fix: the RF pair went to 204/0.18 um at the same current density (+0.6 dB at tt, +1.4 dB at the worst
+  crossing), RC to 545 ohm (+0.17 dB, drop 0.38 V at slow, high R and 85 C), and the followers to 144 um
+  (+0.06 and +0.09 dB). The lever table of the design report gives the others weighed.
+
+Quad drains at the supply during the LO ramp
+============================================
+
+The startup bench gave 1.9795 V across a quad switch at ff_hot, against the project's 1.96 V limit.
+
+- Cause: the cascode gate line vcn and v_lob were decoupled to vss, so they rose only as their replicas charged
+  them. Until then the quad sinks carried no current, the drains sat at vdd, and the gate and source edges of
+  the starting LO lifted them further.
+- Fix: both decoupling capacitors (MIM) return to vdd, so the two lines rise with the supply ramp. The startup
+  bench gives 1.85 to 1.93 V at every corner and crossing.
+
+Quad sinks out of saturation in the LO crossings
+================================================
+
+At ss_cold the quad sources dipped to 0.41 V in the LO crossings, and at the P1dB level the quad sink current
+sagged over the RF cycle.
+
+- Cause: the v_lob replica put the quad sources only 0.25 V over a switch's Vgs, and at slow and cold the
+  switches need the most Vgs.
+- Fix: the replica's resistor drop went to 0.35 V, so the sources sit near 0.65 V on the plateau. The p1db bench
+  now prints the least quad and follower sink current over the RF cycle at the last level under 1 dB.
+
+LO chain stopped with 6 dB less LO
+==================================
+
+With -6 dBm of LO at ss_cold the lo_margin bench gave -62.7 dB of conversion gain: the buffer did not switch.
+
+- Cause: self-biased at its trip point, a standard-threshold inverter at ss, -40 C and 1.62 V has Vtn + |Vtp|
+  close to vdd. It carried 1.5 uA and lost 5 dB at 1.85 GHz (AC run of the stage alone), so a 0.22 V input
+  died in the chain.
+- Fix: the first two stages of each phase are low-threshold devices (nfet_01v8_lvt 2/0.15, pfet_01v8_lvt
+  6/0.35). The stage then carries 42 uA and gains 17.7 dB there. The gain moves by at most 0.01 dB between 0
+  and -6 dBm at all 11 corner and crossing cases, and at ss_cold it holds to -14 dBm.
+
+Resistor heads in the first drawn rf_gm
+=======================================
+
+The first layout of rf_gm drew each RE half 4 um wide with one row of 11 poly contacts per head, the two halves
+apart at the ends of the pair, and 0.5 um source buses. A resistance extraction of that layout with Magic, run
+outside the sign-off, put about 29 ohm between the RF pair's sources and each RE body, where the design has
+none. The capacitance-only extraction of the sign-off cannot show this.
+
+- Cause: the kit's res_generic_po model holds only the body between its markers. Each head added the poly
+  between marker and contacts (6.7 ohm at 4 um) and the contacts (145 ohm each at tt, 13 ohm for 11), so
+  each 20 ohm half carried about 40 ohm of heads in series. The src_c bus between the halves (59 um of
+  0.5 um metal 2) and the far quarters' run along the 0.5 um source bus added more.
+- Fix: RE is one 24 um wide stripe on the pair's axis, tapped in plain poly between its halves, so the signal
+  crosses only the two end heads (two rows of 70 contacts, about 2.4 ohm each). The source buses are 1.4 um
+  wide, src_p with metal 3 over it. The bodies are shortened to 15.3 ohm, so body, head, tap and wiring come
+  to the designed 19.4 ohm per half. The termination is 12 um wide, its body 38.5 ohm with 10 ohm of heads.

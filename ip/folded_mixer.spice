@@ -6,19 +6,25 @@ xlo vdd vss lo_p lo_n v_lob lg_p lg_n lo_buffer
 xif vdd vss qd_p qd_n ifs_p ifs_n if_p if_n if_buffer
 
 * WIRE LOADS
-* estimates for the routes between blocks, before layout
-* the RF pair and follower sources also carry their isolated p-well junctions (about 0.33 fF/um2),
-* because the kit's well diode stalls the transient step in ngspice
-Cw_gm_p gm_p vss 95f
-Cw_gm_n gm_n vss 95f
-Cw_qs_p qs_p vss 25f
-Cw_qs_n qs_n vss 25f
-Cw_lg_p lg_p vss 20f
-Cw_lg_n lg_n vss 20f
-Cw_qd_p qd_p vss 15f
-Cw_qd_n qd_n vss 15f
-Cw_ifs_p ifs_p vss 68f
-Cw_ifs_n ifs_n vss 68f
-Cw_rfcm v_rfcm vss 20f
+* routes between the blocks, which are not drawn; rf_gm and lo_quad carry their own wiring once extracted
+Cw_gm_p gm_p vss 10f
+Cw_gm_n gm_n vss 10f
+Cw_qs_p qs_p vss 10f
+Cw_qs_n qs_n vss 10f
+Cw_lg_p lg_p vss 10f
+Cw_lg_n lg_n vss 10f
+Cw_qd_p qd_p vss 10f
+Cw_qd_n qd_n vss 10f
+Cw_rfcm v_rfcm vss 10f
 Cw_lob v_lob vss 20f
+
+* ISOLATED P-WELL JUNCTIONS
+* The kit's well diode stalls the transient step in ngspice, so the p-well to deep n-well junctions
+* are fixed capacitors here. Extraction gives none, so these stay beside the drawn rf_gm.
+* RF pair sources: 235 um2 and 87 um of drawn p-well each, 84 fF at 1.3 V reverse bias
+Cpw_gm_p gm_p vss 84f
+Cpw_gm_n gm_n vss 84f
+* follower sources: the if_buffer estimate, wiring included, about 0.33 fF/um2 of p-well
+Cw_ifs_p ifs_p vss 102f
+Cw_ifs_n ifs_n vss 102f
 .ends folded_mixer

@@ -19,25 +19,28 @@ XMp3 v_lob vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=
 * replica of the output cascodes at their 14.7 uA/um, lifted 0.3 V by 6 kohm: the mirror Vds
 XMcb vcn vcn ncb vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XRcb ncb vss vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XCcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* to vdd, so vcn rises with the supply and the sinks carry current before vdd reaches its top
+XCcn vcn vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * RF COMMON MODE
-* replica of the RF pair at its 14.7 uA/um; 2.5 kohm puts its source at 0.5 V
+* replica of the RF pair at its 12.3 uA/um and L=0.18; 2.5 kohm puts its source at 0.5 V
 * 200 uA, because this node also charges the 12 pF of RF input coupling at start-up
 XMp2a v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMp2b v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMp2c v_rfcm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMrf v_rfcm v_rfcm nrf nrf sky130_fd_pr__nfet_01v8 l=0.15 w=13.6 nf=2 ad=1.97 as=3.94 pd=14.18 ps=28.36
+XMrf v_rfcm v_rfcm nrf nrf sky130_fd_pr__nfet_01v8 l=0.18 w=16.3 nf=2 ad=2.36 as=4.73 pd=16.88 ps=33.76
 XRrf nrf vss vss sky130_fd_pr__res_high_po w=5.73 l=42.9
 XCrf v_rfcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * LO GATE BIAS
-* replica of a fully-on quad switch at 12.5 uA/um over 2.5 kohm (0.25 V): the plateau then sits near 0.55 V
+* replica of a fully-on quad switch at 12.5 uA/um over 3.5 kohm (0.35 V): the quad sources then sit near 0.65 V,
+* which keeps the quad sinks saturated at the LO crossings
 * 100 uA, so v_lob is up before the LO buffer swings the quad gates at start-up
 XMp3a v_lob vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMlo v_lob v_lob nlo vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XRlo nlo vss vss sky130_fd_pr__res_high_po w=5.73 l=42.9
-XClo v_lob vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRlo nlo vss vss sky130_fd_pr__res_high_po w=5.73 l=60
+* to vdd as XCcn, so the quad gates are biased before the drains can reach vdd
+XClo v_lob vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * RF SINKS
 * 2.5 mA: 50 mirror units; the cascode at 14.7 uA/um keeps about 0.15 pF on the sink

@@ -8,27 +8,30 @@ XCin_n1 g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XCin_n2 g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * TERMINATION
-* 2 x 50 ohm to the common-mode bias; 49.6 ohm/sq generic poly
-XRt_p g_p v_rfcm sky130_fd_pr__res_generic_po w=4 l=4.03
-XRt_n g_n v_rfcm sky130_fd_pr__res_generic_po w=4 l=4.03
+* 2 x 50 ohm to the common-mode bias. The kit's generic poly model holds the body only, so the
+* body is 38.5 ohm and the two heads (35 contacts a row at 145 ohm, two rows) add about 10 ohm.
+XRt_p g_p v_rfcm sky130_fd_pr__res_generic_po w=12 l=9.6
+XRt_n g_n v_rfcm sky130_fd_pr__res_generic_po w=12 l=9.6
 
 * RF PAIR
-* 2.5 mA at 14.7 uA/um: gm/ID 12.6 in the tt gm/ID table (L=0.15), so 1/gm is about 32 ohm
+* 2.5 mA at 12.3 uA/um and L=0.18, for output resistance at 0.5 V of Vds with vdd at 1.62 V
 * isolated p-well, body tied to source, so the 0.5 V source costs no body effect
-XM1 d_p g_p src_p src_p sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
-XM2 d_n g_n src_n src_n sky130_fd_pr__nfet_01v8 l=0.15 w=170 nf=34 ad=24.6 as=26.1 pd=179.9 ps=190.4
+XM1 d_p g_p src_p src_p sky130_fd_pr__nfet_01v8 l=0.18 w=204 nf=34 ad=29.58 as=31.32 pd=213.86 ps=226.44
+XM2 d_n g_n src_n src_n sky130_fd_pr__nfet_01v8 l=0.18 w=204 nf=34 ad=29.58 as=31.32 pd=213.86 ps=226.44
 
 * DEGENERATION
-* 2RE = 40 ohm as two 20 ohm halves for a symmetric layout
-XRe_p src_p src_c sky130_fd_pr__res_generic_po w=4 l=1.61
-XRe_n src_n src_c sky130_fd_pr__res_generic_po w=4 l=1.61
+* 2RE = 40 ohm as two halves in one 24 um wide stripe, tapped between them, so the signal
+* crosses only the two end heads. Each body is 15.3 ohm, and its head (2.4 ohm), half the tap
+* (0.5 ohm) and the source contacts and bus (1.2 ohm) bring each half to 19.4 ohm.
+XRe_p src_p src_c sky130_fd_pr__res_generic_po w=24 l=7.6
+XRe_n src_n src_c sky130_fd_pr__res_generic_po w=24 l=7.6
 
 * LOADS RT
 * 240 ohm as two 480 ohm legs, 5.73 um wide for 2.5 mA; 0.6 V drop at tt
-XRT_p1 vdd d_p vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRT_p2 vdd d_p vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRT_n1 vdd d_n vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRT_n2 vdd d_n vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRT_p1 vdd d_p vss sky130_fd_pr__res_high_po_5p73 l=7.2
+XRT_p2 vdd d_p vss sky130_fd_pr__res_high_po_5p73 l=7.2
+XRT_n1 vdd d_n vss sky130_fd_pr__res_high_po_5p73 l=7.2
+XRT_n2 vdd d_n vss sky130_fd_pr__res_high_po_5p73 l=7.2
 
 * FOLDING CAPACITORS CC
 * 4 pF, 21 ohm at 1.9 GHz against RT; bottom plate on the low-impedance drain side

@@ -35,6 +35,10 @@ def build_p1db(tools, folder, time):
             "rf_d": 10 ** (level / 20) * np.cos(2 * np.pi * 1.9e9 * time),
             "if_d": 3 * drive - 40 * drive**3,
             "vds_min": np.full_like(time, 0.4 - 0.01 * index),
+            "qsink_p": np.full_like(time, 0.6e-3),
+            "qsink_n": np.full_like(time, 0.6e-3),
+            "fsink_p": np.full_like(time, 1e-3),
+            "fsink_n": np.full_like(time, 1e-3),
         })
 
 

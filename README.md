@@ -19,29 +19,35 @@ The RF transconductor and the switching quad sit in two separate stacks joined b
 | lo_quad | ip/lo_quad.spice | four nfet_01v8 switches, RC loads (res_high_po), IF tuning capacitors |
 | lo_buffer | ip/lo_buffer.spice | AC-coupled self-biased inverters, tapered chain, cross-coupled phase lock, gate divider |
 | if_buffer | ip/if_buffer.spice | second IF pole, nfet_01v8 source followers in isolated p-wells |
-| top level | ip/folded_mixer.spice | connects the five blocks and carries the estimated wire loads |
+| top level | ip/folded_mixer.spice | connects the five blocks, with the routes between them and the isolated p-well junctions as capacitors |
+
+rf_gm and lo_quad are drawn by `layout/core.py` (gdstk) into `build/gds/`, and every bench of `signoff/mixer.toml` simulates them from their extraction. The other three blocks are simulated from their schematics.
 
 The IP has no logic, so nothing is synthesised, no reset test runs and there is no logic fault.
 
 ## Results
 
-Every figure below is from the schematic transistors (no layout is drawn yet), from the run `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The offset is the 3 sigma value of 30 mismatch samples at tt.
+The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). "Extracted" means that rf_gm and lo_quad are simulated from the capacitance-only extraction of their layout, the other blocks from their schematics. Neither view holds the heads of the generic poly resistors, which take about 0.4 to 0.5 dB off the gain (design report, "Resistor heads"). The offset is the mean plus 3 sigma of 30 mismatch samples at tt. The design report gives each row on the schematic beside the extracted figure, and the crossings of the ranges from `make crossings`.
 
-| row | limit | tt | ss_cold | ff_hot | state |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| conversion gain (dB) | at least 6 | 9.04 | 11.02 | 6.56 | met, schematic |
-| input P1dB (dBm) | at least -12 at tt | -10.2 | | | met, schematic |
-| sum-product rejection (dB) | at least 25 | 39.2 | 42.4 | 35.4 | met, schematic |
-| output offset, 3 sigma (mV) | at most 30 at tt | 9.4 | | | met, schematic |
-| supply current (mA) | at most 15 at tt | 10.8 | | | met, schematic |
-| quad load drop (V) | at most 0.4 | 0.316 | 0.352 | 0.276 | met, schematic |
-| LO bias loop phase margin (deg) | at least 45 | 91.0 | 91.3 | 94.9 | met, schematic |
-| start-up settling (ns) | at most 1000 | 151 | 185 | 116 | met, schematic |
-| quad terminal voltage at start-up (V) | at most 1.98 | 1.80 | 1.66 | 1.979 | met, schematic |
-| SSB noise figure, .noise estimate (dB) | at most 16 (stretch) | 16.5 | 15.9 | 17.3 | missed at tt and ff_hot |
-| conversion gain, stretch (dB) | at least 9 at tt | 9.04 | | | met, schematic |
+| conversion gain (dB) | at least 6 | 9.70 | 11.50 | 7.31 | met, extracted |
+| input P1dB (dBm) | at least -12 at tt | -10.08 | -10.95 | -8.92 | met, extracted (ss_cold and ff_hot a stretch row of the project's own) |
+| sum-product rejection (dB) | at least 25 | 40.07 | 43.17 | 36.40 | met, extracted |
+| output offset (mV) | at most 30 at tt | 12.6 | | | met, extracted; 9.8 on the schematic (`signoff sim signoff/mixer.toml offset --corner tt --schematic`) |
+| supply current (mA) | at most 15 at tt | 10.92 | 10.62 | 11.41 | met, extracted |
+| quad load drop (V) | at most 0.4 | 0.324 | 0.362 | 0.284 | met, extracted |
+| LO bias loop phase margin (deg) | at least 45 | 89.3 | 86.0 | 93.3 | met, extracted |
+| start-up settling (ns) | at most 1000 | 197 | 234 | 158 | met, extracted |
+| quad terminal voltage at start-up (V) | at most 1.96 (project) | 1.736 | 1.588 | 1.896 | met, extracted |
+| gain change at -6 dBm of LO (dB) | at most 0.5 (project) | 0.006 | 0.004 | 0.003 | met, extracted |
+| quad and follower sink fall at P1dB (percent) | at most 5 (project) | 1.54, 0.44 | 1.87, 3.32 | 2.92, 0.56 | met, extracted |
+| SSB noise figure, .noise estimate (dB) | at most 16 (stretch) | 17.00 | 16.37 | 17.83 | missed at all three, extracted |
+| conversion gain, stretch (dB) | at least 9 at tt | 9.70 | | | met, extracted |
 | IIP3 from the model (dBm) | at least -4 | | | | open: no model yet |
 | model against transistors (dB) | within 1 | | | | open: no model yet |
+
+The rows of the project's own at crossings, from the same run: gain 6.89 dB at ff_hot with 1.62 V, quad load drop 0.381 V at ss_cold with 85 C, quad terminal voltage 1.872 V at ff_hot with -40 C and 1.952 V at ss_cold with 1.98 V. The drawn cells: `signoff run signoff/rf_gm.toml` gives 11.58, 12.30 and 10.35 mS (at least 9.4), and `signoff run signoff/lo_quad.toml` 301, 327 and 270 ohm (at least 251), both with zero DRC errors and an LVS match.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -49,7 +55,8 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 - `signoff`, the project's sign-off command, must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
-- Python 3.11 with numpy, matplotlib and pytest, which `make setup` installs into `build/venv` from `requirements.txt`.
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction of the drawn cells.
+- Python 3.11 with numpy, matplotlib, pytest, gdstk and pillow, which `make setup` installs into `build/venv` from `requirements.txt`.
 
 ## Use
 
@@ -59,22 +66,23 @@ Run the main job, the conversion bench at tt, and print its figures:
 make mix
 ```
 
-Pass the tests, as CI does (set-up, gm/ID tables, pytest, then `signoff run` on each configuration in `signoff/`):
+Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff run` on each configuration in `signoff/`):
 
 ```
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`.
+`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 15 minutes on 8 cores) and writes `build/crossings/summary.txt`.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | ip/ | the five blocks and the top level, hand-written SPICE |
-| benches/ | ngspice decks: mix, p1db, offset, startup, lo_loop, lo_drive, noise, op, budget; mixer_fixture.spice holds the supply, LO, DUT and load shared by mix, p1db, offset and op |
+| benches/ | ngspice decks: mix, p1db, lo_margin, offset, startup, lo_loop, lo_drive, noise, op, budget, and rf_gm_gm and lo_quad_conv for the drawn cells; mixer_fixture.spice holds the supply, LO, DUT and load shared by the mixer decks |
 | measure/ | tone power by FFT, P1dB and intercept fits, settling, and the post-processing of each bench |
-| tests/ | pytest cases for measure/ |
+| tests/ | pytest cases for measure/; `tests/faults/` holds the planted faults, patches that `signoff run` applies to a copy |
+| layout/ | `core.py` draws rf_gm and lo_quad, `plot.py` draws `doc/layout.png` from the GDS |
 | gmid/ | gm/ID table generator, lookup and plot (`doc/gmid.png` is generated by `gmid/plot.py`) |
-| signoff/ | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
-| doc/ | design report, design review, design faults |
+| signoff/ | `mixer.toml` with the locked `mixer.limits.toml`, `rf_gm.toml` and `lo_quad.toml` for the drawn cells with their own limits, `crossings/` (the crossing corners and their runner), and `pending` |
+| doc/ | design report, design review, design faults, `gmid.png` and `layout.png` |
