@@ -525,15 +525,21 @@ the design faults). The RE and termination heads are now counted by hand:
 The totals are the values that the first cut was designed and simulated with. A schematic run with these
 additions as plain resistors (outside the sign-off, as netgen refuses ideal elements) gives 9.87 dB at tt and
 7.18 dB at the worst crossing, against 10.39 and 7.57 dB for the schematic without them. The figures of the
-sign-off are therefore about 0.4 to 0.5 dB high in gain, and about as much low in P1dB, against a circuit with
-its heads. With that taken off, the conversion gain row keeps 6.9 dB at ff_hot and the worst crossing 6.5 dB.
+sign-off are therefore about 0.4 to 0.5 dB high in gain against a circuit with its heads. The p1db bench was
+not run with the heads; with less gain before the quad clips, P1dB should sit higher, not lower. With that taken off, the conversion gain row keeps 6.9 dB at ff_hot and the worst crossing 6.5 dB.
+
+The if_buffer output resistors (res_generic_po, 4 by 2 um, 24 ohm) are not drawn yet. Drawn as they stand, each
+head would add about 20 ohm, so they need the same treatment when if_buffer is laid out.
 
 Magic's own resistance extraction was also tried on rf_gm (``parasitics = "rc"`` in a copy of
 signoff/rf_gm.toml, outside the sign-off). It gives 8.97 mS at tt and 8.18 mS at ff_hot, against 11.58 and
 10.35 mS capacitance-only. Shorting its resistors net by net puts 1.4 dB in the source nets and 0.7 dB in the
-gate nets. The hand count above gives 1.2 dB less in the source nets, and a schematic run with 25 ohm in series
-with each gate (the hand count of 34 fingers of 6 um, contacted at one end) loses 0.12 dB. The difference is not
-explained yet and stands in signoff/pending.
+gate nets. Magic's network puts each device terminal at one point. A 6 um gate finger then reads about 975 ohm
+from its termination node, where the distributed finger gives a third of its 1.6 kohm, 536 ohm, and the 24 um
+RE head reads 7.4 ohm from its terminal to the source bus, where the hand count gives 2.4 ohm. All 34 fingers
+of a side read 54 ohm against about 27 ohm by hand, and a schematic run with 25 ohm in series with each gate
+loses 0.12 dB. This points at the point terminals for most of the gap, but no independent solve of the
+distributed networks has been run, so the difference stands in signoff/pending.
 
 Schematic against extracted
 ===========================
