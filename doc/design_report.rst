@@ -538,8 +538,11 @@ gate nets. Magic's network puts each device terminal at one point. A 6 um gate f
 from its termination node, where the distributed finger gives a third of its 1.6 kohm, 536 ohm, and the 24 um
 RE head reads 7.4 ohm from its terminal to the source bus, where the hand count gives 2.4 ohm. All 34 fingers
 of a side read 54 ohm against about 27 ohm by hand, and a schematic run with 25 ohm in series with each gate
-loses 0.12 dB. This points at the point terminals for most of the gap, but no independent solve of the
-distributed networks has been run, so the difference stands in signoff/pending.
+loses 0.12 dB. A test extraction shows how much the network depends on the drawing: the same 24 um of
+head width, two rows of contacts and a 15.3 ohm body read 32.3 ohm end to end as one stripe and 24.4 ohm as six
+4 um stripes in parallel, where the hand count gives about 20 ohm for both. This points at the point terminals
+for most of the gap, but no independent solve of the distributed networks has been run, so the difference
+stands in signoff/pending.
 
 Schematic against extracted
 ===========================

@@ -72,7 +72,7 @@ Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff 
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 15 minutes on 8 cores) and writes `build/crossings/summary.txt`.
+`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`.
 
 ## Layout of the repository
 
