@@ -310,6 +310,7 @@ def rf_gm():
     # the B drains stop under the lower drain bus, so the RT legs over them can drop to the upper one
     bus = {"g_p": -4.1, "g_n": -4.9, "src_p": -6.35, "src_n": -8.15, "d_n": 9.6, "d_p": 10.4}  # gap against gate to source coupling
     widths = {"src_p": 1.4, "src_n": 1.4}  # wide source buses, since any ohm there adds to RE
+    band = {net: (bus[net] - width / 2, bus[net] + width / 2) for net, width in widths.items()}
     up = {"d_p", "d_n"}
     segments = []
     for i, side in enumerate("pnnp"):
@@ -346,24 +347,22 @@ def rf_gm():
         hbus(d, y, -reach, reach, widths.get(net, 0.5))
 
     # the src_p bus carries metal 3 as well, since the far A quarters feed it
-    src_p_box = (-reach, bus["src_p"] - 0.7, reach, bus["src_p"] + 0.7)
-    d.stack(*src_p_box, "m2", "m3")
+    d.stack(-reach, band["src_p"][0], reach, band["src_p"][1], "m2", "m3")
 
     # DEGENERATION
     # One stripe on the pair's axis: src_p head, the RE_p body, the tap src_c, the RE_n body and
     # the src_n head. The signal current then crosses no head at the tap, and the src_n head
     # returns to its bus up both sides.
-    body_top = bus["src_n"] - 0.7 - 0.35 - 1.13
+    body_top = band["src_n"][0] - 0.35 - 1.13
     low, top = tapped_po(d, 0.0, body_top, RE_W, RE_L, RE_GAP, rows=2)
     d.stack(*top, "m1", "m3")
-    d.box("m3", top[0], top[1], top[2], src_p_box[1] + 0.5)
+    d.box("m3", top[0], top[1], top[2], band["src_p"][0] + 0.5)
     d.stack(low[0] - 4.5, low[1], low[2] + 4.5, low[3], "m1", "m3")
-    src_n_band = (bus["src_n"] - 0.7, bus["src_n"] + 0.7)
     for side in (-1, 1):
         x0, x1 = sorted((side * (RE_W / 2 + 0.5), side * (RE_W / 2 + 4.4)))
-        d.box("m2", x0, low[1], x1, src_n_band[1])
-        d.box("m3", x0, low[1], x1, src_n_band[1])
-        d.stack(x0, src_n_band[0], x1, src_n_band[1], "m2", "m3")
+        d.box("m2", x0, low[1], x1, band["src_n"][1])
+        d.box("m3", x0, low[1], x1, band["src_n"][1])
+        d.stack(x0, band["src_n"][0], x1, band["src_n"][1], "m2", "m3")
     re_bottom = low[1]
 
     # TERMINATION
@@ -376,8 +375,8 @@ def rf_gm():
         d.stack(*low, "m1", "m2")
         d.box("m2", low[0], rfcm_y, low[2], low[3])
     d.pin("m2", "v_rfcm", -41.0, rfcm_y - 0.25, 41.0, rfcm_y + 0.25)
-    d.pin("m2", "src_p", -reach, bus["src_p"] - 0.7, reach, bus["src_p"] + 0.7)
-    d.pin("m2", "src_n", -reach, bus["src_n"] - 0.7, reach, bus["src_n"] + 0.7)
+    for net in ("src_p", "src_n"):
+        d.pin("m2", net, -reach, band[net][0], reach, band[net][1])
 
     # LOADS RT
     rt_y = 12.3
