@@ -6,7 +6,8 @@ set -u
 out=$1
 jobs=$2
 config=signoff/crossings/crossings.toml
-corners="ff_hot_lowv ss_hot_lowv tt_lowrc_hot_lowv ff_cold_highv ss_lowrc_hot_lowv ss_lowrc_cold_highv ff_highrc_hot_lowv ff_highrc_cold_highv"
+corners=$(sed -n 's/^name = "\(.*\)"$/\1/p' "$config")
+[ -n "$corners" ] || { echo "no corner in $config" >&2; exit 1; }
 benches="mix mix-schematic lo_margin startup lo_drive lo_loop"
 mkdir -p "$out"
 
