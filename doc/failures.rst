@@ -137,3 +137,12 @@ none. The capacitance-only extraction of the sign-off cannot show this.
   crosses only the two end heads (two rows of 70 contacts, about 2.4 ohm each). The source buses are 1.4 um
   wide, src_p with metal 3 over it. The bodies are shortened to 15.3 ohm, so body, head, tap and wiring come
   to the designed 19.4 ohm per half. The termination is 12 um wide, its body 38.5 ohm with 10 ohm of heads.
+
+src_p and src_n shorted in the redrawn rf_gm
+============================================
+
+The first build of the tapped RE stripe failed LVS of rf_gm: Magic found the src_p and src_n ports shorted.
+
+- Cause: the drawing function returns the bottom pad first, and the script took it as the top one, so the
+  metal 3 riser to the src_p bus started on the src_n head.
+- Fix: the two pads are unpacked in the function's order. LVS of rf_gm matches.
