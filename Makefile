@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout test signoff check mix crossings clean
+.PHONY: all setup gmid layout heads model test signoff check mix two-tone crossings datasheet clean
 
 all: gmid
 
@@ -25,12 +25,22 @@ layout: setup
 	python3 layout/core.py
 	python3 layout/plot.py
 
+# the poly heads and gates of the drawn rf_gm by a sheet solve, outside CI
+heads: setup layout
+	python3 layout/heads.py
+
+# BEHAVIOURAL MODEL
+model: build/model/folded_mixer.osdi
+build/model/folded_mixer.osdi: model/folded_mixer.va
+	mkdir -p build/model
+	openvaf model/folded_mixer.va -o $@
+
 test: setup
 	python3 -m pytest -q tests
 
 # SIGN-OFF
 # each configuration is run whole; only SIGNOFF PASS is signed off, OPEN leaves the pending rows
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -40,7 +50,7 @@ signoff: setup layout
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: gmid layout test signoff
+check: gmid layout model test signoff
 
 # CROSSINGS
 # the short benches at the crossings of the specification's ranges, outside CI
@@ -49,6 +59,23 @@ crossings: setup layout
 
 mix: setup layout
 	signoff sim signoff/mixer.toml mix --corner tt
+
+# the two-tone of the whole transistor mixer at tt, beside the model's IIP3
+two-tone: setup layout
+	signoff sim signoff/mixer.toml two_tone --corner tt --out build/two-tone
+
+# DATASHEET
+# about 30 minutes on 2 cores; signoff also runs the mix rows' own vdd and temp cases at each LO level
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+LO_DBM := -24,-20,-16,-12,-9,-6,-3,0,3,6
+
+datasheet: setup layout model
+	signoff sim -j 2 signoff/mixer.toml p1db --corner $(DATASHEET_CORNERS) --out $(DATASHEET)/p1db
+	signoff sim -j 2 signoff/mixer.toml mix --corner $(DATASHEET_CORNERS) --at plo_dbm=$(LO_DBM) --out $(DATASHEET)/lo_power
+	signoff sim signoff/mixer.toml model --corner tt --out $(DATASHEET)/model
+	signoff sim signoff/mixer.toml two_tone --corner tt --out $(DATASHEET)/two_tone
+	python3 doc/plots.py $(DATASHEET) doc
 
 clean:
 	rm -rf build

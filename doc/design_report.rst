@@ -443,6 +443,156 @@ at -11 dBm, the project's P1dB target, at every corner.
 The last level under 1 dB is -11 dBm at all three corners, so both readings agree there except at ff_hot, where
 it is -9 dBm.
 
+Noise
+=====
+
+The noise bench gives 17.00, 16.37 and 17.83 dB at tt, ss_cold and ff_hot on the extracted core, against the
+16 dB stretch row. We split its figure by device with the kit's per-device output of ``.noise`` on the bench's own
+circuit (quad held, 1.9 GHz on the RF side, 50 MHz on the IF side, both quad states averaged). This split is a
+study run outside the sign-off, and its sums equal the bench's figure at every corner. The shares below are of
+the noise factor, and the source's own part (the image and harmonic bands, 2.47) counts as noise in the SSB
+figure.
+
+.. list-table:: Shares of the noise factor, extracted core (percent)
+   :header-rows: 1
+
+   * - Contributor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - RF pair M1, M2
+     - 31
+     - 29
+     - 31
+   * - Quad sinks XMs3, XMs4
+     - 13
+     - 14
+     - 12
+   * - Quad switches
+     - 10
+     - 9
+     - 10
+   * - RE
+     - 8
+     - 10
+     - 7
+   * - Termination
+     - 7
+     - 7
+     - 6
+   * - RC
+     - 6
+     - 5
+     - 8
+   * - RF sinks XMs1, XMs2
+     - 5
+     - 8
+     - 3
+   * - Source, image and harmonic bands
+     - 5
+     - 6
+     - 4
+   * - RT
+     - 5
+     - 4
+     - 5
+   * - if_buffer Rs
+     - 5
+     - 4
+     - 6
+   * - Followers (mostly flicker at 50 MHz)
+     - 3
+     - 3
+     - 4
+   * - Follower sinks, cascodes, bias, Ro
+     - 2
+     - 2
+     - 3
+   * - Noise figure (dB)
+     - 17.00
+     - 16.37
+     - 17.83
+
+The source, the two drawn cells and the termination alone give 15.55, 14.80 and 16.38 dB. The schematic blocks
+cannot bring ff_hot under 16 dB even if they made no noise at all, so the row needs a change in rf_gm or lo_quad
+(or more gain ahead of the quad) at that corner. The cascode of each quad sink adds almost nothing, because the
+mirror device's noise passes it at 1.9 GHz.
+
+The first cut was the first attempt at this row (16.5 and 17.3 dB at tt and ff_hot on the schematic). Two more
+attempts, on the schematic blocks, were simulated with the noise, mix and p1db benches on the extracted core
+(``signoff sim signoff/mixer.toml BENCH --corner C``), the mix bench including its crossing rows. Neither was
+kept.
+
+- **Degenerated quad sinks.** XMc3 and XMc4 are removed, and XMs3 and XMs4 (60/0.5 um) get 400 ohm of
+  res_high_po (w = 5.73, l = 5.78 um) in their sources. They mirror their own reference leg, a 5/0.5 um diode
+  with 4.8 kohm (l = 81.6 um) fed with 50 uA by a PMOS copy (40/0.5 um) from vbp, its gate decoupled to vdd by
+  1 pF. The sinks' share falls from 6.4 to 1.8 of the noise factor at tt, and the figure by 0.41 to 0.44 dB.
+  The 50 uA feed follows the supply and the PMOS has only 0.46 V at ss_cold, so the quad current moves from
+  0.549 mA at ss_cold to 0.646 mA at ff_hot (0.593 to 0.602 mA with the cascoded mirror). The p1db bench probes
+  XMc3 and XMc4, and the planted quad sink fault patches XMs3, so both would have to follow the change.
+- **Degenerated quad sinks and half Rs.** As above, with Rs at 200 ohm (l = 2.25 um) and Cs unchanged. The
+  figure falls by another 0.12 to 0.15 dB, but the second pole moves up and the sum-product rejection loses
+  about 5 dB at every corner (31.4 dB at ff_hot).
+
+.. list-table:: Attempts, extracted core
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Present circuit
+     - Degenerated quad sinks
+     - Also half Rs
+   * - Noise figure, tt / ss_cold / ff_hot (dB)
+     - 17.00 / 16.37 / 17.83
+     - 16.59 / 15.94 / 17.40
+     - 16.46 / 15.83 / 17.26
+   * - Conversion gain, tt / ss_cold / ff_hot (dB)
+     - 9.70 / 11.50 / 7.31
+     - 9.68 / 11.31 / 7.46
+     - 9.72 / 11.37 / 7.49
+   * - Sum-product rejection, tt / ss_cold / ff_hot (dB)
+     - 40.07 / 43.17 / 36.40
+     - 40.07 / 43.18 / 36.35
+     - 34.75 / 37.69 / 31.37
+   * - Supply current, tt / ss_cold / ff_hot (mA)
+     - 10.92 / 10.62 / 11.41
+     - 10.97 / 10.56 / 11.58
+     - 10.97 / 10.56 / 11.58
+   * - Quad load drop, tt / ss_cold / ff_hot (V)
+     - 0.324 / 0.362 / 0.284
+     - 0.325 / 0.330 / 0.309
+     - 0.325 / 0.330 / 0.309
+   * - Gain at ff_hot, 1.62 V (dB)
+     - 6.89
+     - 6.93
+     - 6.96
+   * - Quad load drop at ss_cold, 85 C (V)
+     - 0.381
+     - 0.367
+     - 0.367
+   * - Input P1dB at tt (dBm)
+     - -10.08
+     - -10.03
+     - -10.03
+   * - Quad and follower sink fall at tt (percent)
+     - 1.54, 0.44
+     - 1.42, 0.42
+     - 1.42, 0.45
+   * - Quad terminal voltage at start-up, tt / ss_cold / ff_hot (V)
+     - 1.736 / 1.588 / 1.896
+     - 1.574 / 1.588 / 1.729
+     - 
+   * - Quad terminal voltage at ff_hot, -40 C and at ss_cold, 1.98 V (V)
+     - 1.872, 1.952
+     - 1.771, 1.747
+     - 
+
+The degenerated sinks keep every row and every margin of the project, and meet 16 dB at ss_cold only. They
+conduct early in the supply ramp, so the largest quad terminal voltage falls by up to 0.2 V. They were not kept,
+because they miss the row at tt and ff_hot and trade the quad current's accuracy over the corners for 0.4 dB of a
+stretch figure. The figure at ff_hot is set by the RF pair (31 percent), the quad switches and RE,
+which are drawn.
+
 LO margin
 =========
 
@@ -450,6 +600,124 @@ The first two stages of each LO buffer phase are low-threshold devices. The lo_m
 0 and -6 dBm of available LO, and the gain moves by 0.006, 0.004 and 0.003 dB at tt, ss_cold and ff_hot and by
 at most 0.010 dB at the crossings. At ss_cold the gain holds within 0.02 dB down to -14 dBm (mix bench with
 ``--at plo_dbm=-14``).
+
+LO port
+=======
+
+The LO input is left unterminated, so the source sees the AC-coupled input inverters of the LO buffer. The lo_zin
+bench drives the port at 0 dBm from the fixture's 100 ohm source and takes the pin voltage and current at
+1.85 GHz over the 40 ns window (``signoff sim signoff/mixer.toml lo_zin``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Per side (ohm)
+     - Differential (ohm)
+   * - tt
+     - 3384 - j3313
+     - 6768 - j6627
+   * - ss_cold
+     - 5049 - j4035
+     - 10097 - j8070
+   * - ff_hot
+     - 3025 - j2956
+     - 6049 - j5912
+
+At tt each side is about 6.6 kohm in parallel with 13 fF, three times the plan's 1.1 - j1.3 kohm. The small-signal
+impedance at the self-biased point is 4.57 - j0.80 kohm a side (an AC run outside the sign-off), so the 0 dBm
+figure is a large-signal one. The port reflects nearly all of the LO power, and a board that needs a match must
+terminate it outside the IP. From -12 to +6 dBm of available LO the gain moves by at most 0.011 dB at any of the
+three corners, and tt and ff_hot hold within 0.04 dB down to -24 dBm (``make datasheet``, doc/gain_lo_power.png).
+ss_cold holds within 0.03 dB down to -16 dBm, and at -20 dBm its LO chain stops (-35.8 dB of gain).
+
+Behavioural model
+=================
+
+model/folded_mixer.va computes v_if = Kc tanh(v_lo / Vsw) clip(G1 v_rf - G3 v_rf^3, I2) + Vos and passes it
+through two real poles. v_rf and v_lo are the differential pin voltages, and each half of the RF current is held
+at or above -I2, because a side's quad current can fall to zero but not below. The pins carry the fitted input
+admittances, the bias pin a resistance and the supply a constant current, so the model drops into the
+transistor fixture in place of the top level.
+
+The model bench (``benches/model/bench.py``, a command bench) fits every corner from its own block runs on the
+extracted core. Its fixture (benches/model/blocks.spice) joins the five blocks with their p-well junction
+estimates but without the top level's routes, so that its comparison also checks the top level.
+
+- **IF path.** The LO runs at 0 dBm and the RF is idle, and seven 10 uA differential tones from 50 MHz to 1.5 GHz
+  are injected into the quad drains. |Z| gives Z0, f1 and f2 by a linear fit of 1/|Z|^2. The same run gives the
+  mean drain voltages, the output common mode, the supply current and the bias pin voltage.
+- **Front end.** The quad drains and the follower gates are held at those mean drain voltages, and ammeters sit in
+  the quad source lines. Six RF levels from -30 to -8 dBm give the 1.9 GHz quad current against the RF pin voltage.
+  I2 is the mean quad current of a side, and G1 and G3 are the clipped cubic whose fundamental follows the sweep
+  best in dB.
+- **Switching.** At -30 dBm, tanh(v_lo(t - delay) / Vsw) times the quad current is fitted to the commutated current
+  in the holding sources by least squares, which sets Vsw. The share of the RF current that reaches the IF is then
+  read at 50 MHz, and Kc is that share over tanh's own, times Z0.
+- **Offset.** Vos is the offset deck's figure without mismatch.
+
+The bench then runs the mix deck on the whole transistor mixer and the model at -30 dBm, a two-tone on the model
+(1.90 and 1.91 GHz at -30 and -25 dBm a tone, IM3 at 40 and 70 MHz over 200 ns) and the model through the
+eight levels of the p1db bench.
+
+.. list-table:: Model bench, extracted core (signoff run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistor gain (dB)
+     - 9.704
+     - 11.504
+     - 7.309
+   * - Model gain (dB)
+     - 9.700
+     - 11.493
+     - 7.310
+   * - Model less transistors (dB)
+     - -0.005
+     - -0.012
+     - 0.000
+   * - Model IIP3 (dBm)
+     - 1.49
+     - 2.06
+     - 1.17
+   * - Model P1dB, transistor P1dB (dBm)
+     - -9.86, -10.08
+     - -10.52, -10.95
+     - -8.92, -8.92
+   * - G1 (mS), G3 (mA/V^3), I2 (mA)
+     - 11.56, 62.9, 0.597
+     - 12.77, 57.0, 0.602
+     - 10.06, 61.0, 0.593
+   * - Kc (ohm), Vsw (mV)
+     - 444.8, 180.7
+     - 509.5, 203.1
+     - 380.2, 165.2
+   * - f1, f2 (MHz)
+     - 160.3, 1015
+     - 129.1, 834
+     - 204.0, 1268
+   * - Vos (mV)
+     - 0.043
+     - 0.042
+     - 0.040
+
+The error stays within 0.02 dB at every corner, against the 0.5 dB we aimed at, and the model's P1dB is within
+0.45 dB of the transistors'. The two-tone of the whole transistor mixer at tt (``make two-tone``) gives an IIP3 of
+-0.37 dBm, 1.9 dB under the model's 1.49 dBm, and both clear the -4 dBm row. The model's cubic is fitted to
+single-tone compression and has no memory. Where the two-tone difference comes from was not traced.
+
+The first IF path fit took |Z| from an AC run at the LO's idle point, where all four switches conduct. The model
+then read 1.27 dB under the transistors at tt, because the drain impedance with the LO switching is 0.9 dB higher
+(404 against 365 ohm at 50 MHz). The fit now injects its tones with the LO running. The share of the RF current
+that reaches the IF is also taken at 50 MHz, and not from the fit of the whole commutated waveform, which weighs
+the sum products and read 0.5 dB low.
+
+The model's tanh acts on the LO pin voltage, with no limiting buffer in front of it, so its gain falls with the LO
+power (-0.56 dB at -6 dBm) where the transistor mixer's holds within 0.011 dB. It is valid at the nominal 0 dBm
+of LO.
 
 The drawn core
 ==============
@@ -533,16 +801,45 @@ head would add about 20 ohm, so they need the same treatment when if_buffer is l
 
 Magic's own resistance extraction was also tried on rf_gm (``parasitics = "rc"`` in a copy of
 signoff/rf_gm.toml, outside the sign-off). It gives 8.97 mS at tt and 8.18 mS at ff_hot, against 11.58 and
-10.35 mS capacitance-only. Shorting its resistors net by net puts 1.4 dB in the source nets and 0.7 dB in the
-gate nets. Magic's network puts each device terminal at one point. A 6 um gate finger then reads about 975 ohm
-from its termination node, where the distributed finger gives a third of its 1.6 kohm, 536 ohm, and the 24 um
-RE head reads 7.4 ohm from its terminal to the source bus, where the hand count gives 2.4 ohm. All 34 fingers
-of a side read 54 ohm against about 27 ohm by hand, and a schematic run with 25 ohm in series with each gate
-loses 0.12 dB. A test extraction shows how much the network depends on the drawing: the same 24 um of
-head width, two rows of contacts and a 15.3 ohm body read 32.3 ohm end to end as one stripe and 24.4 ohm as six
-4 um stripes in parallel, where the hand count gives about 20 ohm for both. This points at the point terminals
-for most of the gap, but no independent solve of the distributed networks has been run, so the difference
-stands in signoff/pending.
+10.35 mS capacitance-only. Magic puts each device terminal at one point of its network, so we checked the
+network against a finite-difference solve of the drawn poly (``python3 layout/heads.py``, which reads
+build/gds/rf_gm.gds). The sheet is 48.2 ohm/sq, each contact is a 145 ohm resistor onto its head metal (160.8 ohm
+for a gate contact with its mcon, strap and via), and every gate finger draws an equal share of the current.
+
+.. list-table:: Per side at tt, in ohm
+   :header-rows: 1
+
+   * - Item
+     - Hand count
+     - Solve
+     - Magic
+   * - RE half, with head, tap and wiring
+     - 19.4
+     - 19.6 to 19.9
+     - 24.9
+   * - RE head (poly and 140 contacts)
+     - 2.4
+     - 2.5
+     - 7.4 to 8.2
+   * - Termination, with heads and wiring
+     - 48.6
+     - 48.7
+     - 70.8
+   * - Gate, 34 fingers
+     - 27
+     - 36.9 to 38.6
+     - 49.1 to 50.8
+
+The solve agrees with the hand count for the heads and the termination, and the whole RE stripe reads 36.5 ohm
+from head to head, of which the contacts are 2.6 ohm. The gate reads more than the hand count because its
+0.5 um metal-2 bus adds 7 to 9 ohm to the far quarter of the fingers (the wiring rows and the metal-2 bus were
+counted by hand, not solved). With the solved resistances added as plain resistors to the capacitance-only
+extraction, ``signoff sim`` of the gm bench gives 10.66 mS at tt and 9.64 mS at ff_hot (9.80 mS with the
+kit's ff_hot sheet and contact values), 0.72 and 0.47 dB under the sign-off figures. The conversion gain of the
+sign-off is therefore about 0.7 dB high at tt and 0.5 dB high at ff_hot against the drawn resistances, more than
+the 0.4 to 0.5 dB of the heads alone, and the conversion gain row keeps about 6.4 dB at ff_hot with 1.62 V.
+Magic's gate, source and termination nets cost 2.1 dB of gm at tt, 0.7 dB more than its own resistances lumped
+in the same way, and that part of its network was not traced. The sign-off keeps capacitance-only extraction.
 
 Schematic against extracted
 ===========================

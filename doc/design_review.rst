@@ -63,13 +63,16 @@ The IP has no logic, so the review had no logic sequences to check, and there is
      - serious
      - 200 ns window for two-tone runs, the same grid in the measurement tests
      - pytest two-tone case with a known IM3; iip3 row
-     - The pytest case passes. The model and its two-tone bench are not built yet, so the iip3 row is open
+     - The pytest cases pass. Model IIP3 1.49, 2.06 and 1.17 dBm at tt, ss_cold and ff_hot (signoff run, model
+       fitted on the extracted core); the whole transistor mixer gives -0.37 dBm at tt (``make two-tone``). Met
    * - R7
      - The model cannot see output-side compression or dead time, so IIP3 could pass on a model without them
      - serious
      - Fit G1, G3, a one-sided clip, Kc and Vsw with the LO switching; compare the model's P1dB at tt
      - model bench, model_agreement and iip3 rows; datasheet
-     - Open: the model is not built yet
+     - Model less transistors -0.005, -0.012 and 0.000 dB (signoff run); model P1dB -9.86 dBm against -10.08 dBm
+       for the transistors at tt (datasheet). The model fault (route loads on the quad sources written in nF) is
+       caught by model_agreement at every corner. Met
    * - R8
      - The offset row will run on the extracted core once it is drawn
      - minor
@@ -82,7 +85,8 @@ The IP has no logic, so the review had no logic sequences to check, and there is
      - minor
      - Vos defaults to the systematic offset, and the datasheet gives the 3 sigma value
      - datasheet
-     - Open: the model and the datasheet are not built yet
+     - Vos defaults to the fitted systematic offset (0.043 mV at tt, about 0.04 mV at every corner); the
+       datasheet gives 12.6 mV at 3 sigma for system runs. Met
 
 
 Review of the first cut
@@ -110,8 +114,8 @@ extracted unless marked.
      - make crossings (mix, extracted and schematic); conversion_gain and conversion_gain_fast_hot_low_supply
        rows
      - 6.89 dB at ff, low R and C, 85 C, 1.62 V; 7.57 dB there on the schematic; at least 7.4 dB at every other
-       crossing (make crossings). 7.31 dB at ff_hot (signoff run). About 0.4 dB of each is resistor heads that
-       no extraction here holds (N1)
+       crossing (make crossings). 7.31 dB at ff_hot (signoff run). About 0.5 to 0.7 dB of each is resistor heads
+       and gate bus that no extraction here holds (N1)
    * - R11
      - Mean quad load drop 0.371 V at ss, high R and C, 85 C, 1.62 V, leaving little room for more RC
      - serious
@@ -147,7 +151,8 @@ extracted unless marked.
        1.5 uA and -5 dB); the LO input stays unterminated and the datasheet will give its impedance
      - lo_power_margin row at every corner; lo_margin at every crossing
      - At most 0.006 dB at the corners and 0.010 dB at the crossings (signoff run, make crossings); the gain
-       holds to -14 dBm at ss_cold. The input impedance is not stated yet (datasheet)
+       holds to -16 dBm at ss_cold. The LO input is 3384 - j3313 ohm a side at tt at 0 dBm (lo_zin bench), given
+       in the datasheet for every corner
    * - R16
      - The isolated p-well junctions are estimated capacitors, and extraction gives none
      - minor
@@ -181,8 +186,10 @@ faults and none fatal, and judged the RF pair, RC, follower and LO buffer change
      - A resistance extraction put about 29 ohm between the first rf_gm's sources and each RE body. RE redrawn as one
        tapped 24 um stripe, wide source buses, wide termination; bodies shortened by the hand-counted heads
      - hand count and a schematic run with the heads (design report, "Resistor heads")
-     - Gain with heads 9.87 dB at tt, 7.18 dB at the worst crossing (schematic). Magic's resistance extraction
-       of rf_gm still gives 2.2 dB less gm than capacitance only, not explained; open in signoff/pending
+     - Gain with heads 9.87 dB at tt, 7.18 dB at the worst crossing (schematic). A sheet solve of the drawn poly
+       (layout/heads.py) confirms the hand count; with the solved heads and gate bus the extracted gm is
+       10.66 mS at tt and 9.64 mS at ff_hot, 0.72 and 0.47 dB under capacitance only. Magic's resistance
+       extraction reads 2.2 dB under, of which 0.7 dB was not traced (design report, "Resistor heads")
    * - N2
      - Start-up depends on the ramp; ss, -40 C, 1.98 V not in a row; the row must name its terminal pairs
      - serious
@@ -221,7 +228,9 @@ faults and none fatal, and judged the RF pair, RC, follower and LO buffer change
      - minor
      - P1dB is now taken on the extracted core; the compression mechanism is left to the model's fit
      - input_p1db row
-     - -10.08 dBm extracted. The mechanism is not yet identified
+     - -10.08 dBm extracted. The model bench's front-end run, with the quad drains held, shows the 1.9 GHz quad
+       current already 0.99 dB compressed at -10 dBm, so the compression lies ahead of the quad drains; it was
+       not split further between the RF pair and the current split
    * - N8
      - The item effects do not add up to the ss_cold gain
      - minor
@@ -246,7 +255,8 @@ faults and none fatal, and judged the RF pair, RC, follower and LO buffer change
      - minor
      - Duty error printed at every crossing; impedance to the datasheet
      - lo_drive
-     - At most 1.2 percent at the crossings. sf and fs are not run, and the impedance is not stated yet
+     - At most 1.2 percent at the crossings. sf and fs are not run. The LO input impedance is in the datasheet
+       (lo_zin bench)
    * - N12
      - The p-well area given fits one well a device, so the pair would not be common-centroid
      - minor

@@ -146,3 +146,16 @@ The first build of the tapped RE stripe failed LVS of rf_gm: Magic found the src
 - Cause: the drawing function returns the bottom pad first, and the script took it as the top one, so the
   metal 3 riser to the src_p bus started on the src_n head.
 - Fix: the two pads are unpacked in the function's order. LVS of rf_gm matches.
+
+Model IF path taken at the LO's idle point
+==========================================
+
+The first model bench fitted the IF poles from an AC run with the LO idle, and the model read 1.27 dB under the
+whole transistor mixer at tt.
+
+- Cause: with the LO idle the buffer rests at its self-biased point and all four switches conduct, which loads the
+  quad drains more than the switching quad does. The transimpedance at 50 MHz was 365 ohm there and 404 ohm with
+  the LO running. The share of the RF current reaching the IF was also taken from a least-squares fit of the whole
+  commutated waveform, which weighs the sum products and read 0.5 dB low.
+- Fix: the IF path is measured with the LO running, from seven current tones injected into the quad drains, and
+  the share is read at 50 MHz, with the tanh fit setting Vsw only. The error is now within 0.02 dB at every corner.

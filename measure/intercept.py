@@ -59,3 +59,21 @@ def two_tone_iip3(time, values, start, input_dbm, length=TWO_TONE_LENGTH):
     lower = float(iip3_per_level(input_dbm, levels[0], levels[2])[0])
     upper = float(iip3_per_level(input_dbm, levels[1], levels[3])[0])
     return TwoTone(lower, upper, min(lower, upper))
+
+
+def two_tone_sweep(input_dbm, waves, start):
+    """IIP3 of each side fitted over every level of a two-tone sweep; the worse side is the figure.
+
+    Each wave holds the IF output (column if_d) of one level.
+    """
+    if len(input_dbm) != len(waves):
+        raise MeasureError("two-tone levels and waves differ in count")
+    frequencies = [*TWO_TONE_FUNDAMENTALS_HZ, *TWO_TONE_IM3_HZ]
+    levels = np.array([[db(amplitude, f"tone at {frequency / 1e6:g} MHz")
+                        for amplitude, frequency in zip(
+                            tone_amplitudes(wave.time, wave["if_d"], start, TWO_TONE_LENGTH, frequencies),
+                            frequencies)]
+                       for wave in waves])
+    lower = iip3_fit(input_dbm, levels[:, 0], levels[:, 2]).iip3_dbm
+    upper = iip3_fit(input_dbm, levels[:, 1], levels[:, 3]).iip3_dbm
+    return TwoTone(lower, upper, min(lower, upper)), levels

@@ -30,7 +30,8 @@ class Waveform:
         check_window(self.time, start, length, max_step, source=str(self.path))
 
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
+    """A table written by wrdata with wr_vecnames; the scale column (time, or frequency for AC) comes first."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -46,9 +47,9 @@ def read_wrdata(path, required=()):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
+    if not header or header[0] != scale:
         raise MeasureError(
-            f"{path}: first line must be a header of column names starting with 'time'"
+            f"{path}: first line must be a header of column names starting with {scale!r}"
             " (write with wr_vecnames)"
         )
     if len(set(header)) != len(header):
@@ -94,10 +95,12 @@ def read_wrdata(path, required=()):
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
         raise MeasureError(
-            f"{path}: line {row + 2}: time {time[row]:.6e} does not increase"
+            f"{path}: line {row + 2}: {scale} {time[row]:.6e} does not increase"
             f" (previous {time[row - 1]:.6e})"
         )
-    return Waveform(path, {name: table[:, index] for index, name in enumerate(header)})
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    columns["time"] = columns[scale]
+    return Waveform(path, columns)
 
 
 def check_window(time, start, length, max_step=None, source="waveform"):

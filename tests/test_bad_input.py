@@ -42,6 +42,17 @@ def build_p1db(tools, folder, time):
         })
 
 
+def build_lo_zin(tools, folder, time):
+    lo = 2 * np.pi * 1.85e9 * time
+    tools.write_wrdata(folder / "lo_zin.txt", {
+        "time": time,
+        "vpin_p": 0.44 * np.cos(lo),
+        "vpin_n": -0.44 * np.cos(lo),
+        "ipin_p": 1e-4 * np.cos(lo + 0.8),
+        "ipin_n": -1e-4 * np.cos(lo + 0.8),
+    })
+
+
 def build_startup(tools, folder, time):
     lo = np.cos(2 * np.pi * 1.85e9 * time)
     ramp = np.clip(time / 10e-9, 0, 1)
@@ -63,6 +74,7 @@ SCRIPTS = {
     "post_mix": (build_mix, "mix.txt", "drop_n", (), 60e-9),
     "post_offset": (build_offset, "offset.txt", "if_d", (), 60e-9),
     "post_p1db": (build_p1db, "p1db_3.txt", "vds_min", (), 60e-9),
+    "post_lo_zin": (build_lo_zin, "lo_zin.txt", "ipin_n", (), 60e-9),
     "post_startup": (build_startup, "startup.txt", "qs_n", ("--ramp-end", RAMP_END), 15e-9),
 }
 

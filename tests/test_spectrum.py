@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import tone_amplitudes
+from measure.spectrum import line_spectrum, tone_amplitudes, tone_phasors
 from measure.waveform import MeasureError, average, resample, uniform_points
 
 START = 40e-9
@@ -62,3 +62,23 @@ def test_resample_starts_on_the_window():
     assert samples[0] == pytest.approx(0.5)
     assert samples[100] == pytest.approx(1.0)
     assert samples[-1] == pytest.approx(1.99)
+
+
+def test_line_spectrum_places_and_scales_the_tones(tools):
+    time = tools.jittered_time(80e-9, 1e-12, 4e-12, seed=4)
+    values = 0.1 + 0.2 * np.cos(2 * np.pi * 50e6 * time) + 0.002 * np.cos(2 * np.pi * 3.75e9 * time + 1.0)
+
+    frequencies, amplitudes = line_spectrum(time, values, START, LENGTH)
+
+    assert frequencies[0] == pytest.approx(25e6)
+    assert amplitudes[np.argmin(abs(frequencies - 50e6))] == pytest.approx(0.2, rel=1e-3)
+    assert amplitudes[np.argmin(abs(frequencies - 3.75e9))] == pytest.approx(0.002, rel=1e-2)
+    assert np.sort(amplitudes)[-3] < 1e-5
+
+
+def test_phasor_keeps_the_phase(tools):
+    time = tools.jittered_time(80e-9, 1e-12, 4e-12, seed=6)
+    values = 0.3 * np.cos(2 * np.pi * 1.85e9 * (time - START) - 0.6)
+    phasor = tone_phasors(time, values, START, LENGTH, [1.85e9])[0]
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.6, abs=2e-3)

@@ -1,0 +1,242 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure.cli import run, signoff_dir  # noqa: E402
+from measure.compression import p1db  # noqa: E402
+from measure.intercept import two_tone_sweep  # noqa: E402
+from measure.model_fit import (admittance, clipped_cubic_fit, fundamental_out, pole_fit, switching_fit,  # noqa: E402
+                               switching_share)
+from measure.post_lo_margin import gain_db  # noqa: E402
+from measure.post_p1db import read_levels  # noqa: E402
+from measure.post_two_tone import read_sweep  # noqa: E402
+from measure.signals import IF_HZ, LO_HZ, MAX_RAW_STEP, RF_HZ, WINDOW_LENGTH, WINDOW_START  # noqa: E402
+from measure.spectrum import tone_amplitude, tone_amplitudes, tone_phasors  # noqa: E402
+from measure.waveform import MeasureError, average, read_wrdata  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+REFERENCE = 100e-6  # A, the fixtures' ibias source
+OSDI = ROOT / "build" / "model" / "folded_mixer.osdi"
+FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                    r"no such command|undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
+
+
+# SIMULATION
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise MeasureError(f"{name} does not name a file")
+    return Path(value)
+
+
+def simulate(folder, title, body, transistors=True):
+    """Run one deck in a folder of its own; the kit and the cells are included for transistor decks."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [title]
+    if transistors:
+        lines += [f".include {environment_file('SIGNOFF_HEADER')}", f".include {environment_file('SIGNOFF_NETLIST')}"]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n" + body)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, ROOT=str(ROOT)))
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    found = FAILED.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed in {folder.name}: {reason}; see {folder / 'deck.log'}")
+    return folder
+
+
+def deck_text(path):
+    title, body = path.read_text().split("\n", 1)
+    return title, body
+
+
+# TRANSISTOR RUNS
+def transistor_mix(folder):
+    title, body = deck_text(ROOT / "benches" / "mix.sp")
+    return gain_db(simulate(folder / "mix", title, body) / "mix.txt")
+
+
+def systematic_offset(folder):
+    title, body = deck_text(ROOT / "benches" / "offset.sp")
+    wave = read_wrdata(simulate(folder / "offset", title, body) / "offset.txt", ("if_d",))
+    wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+    return average(wave.time, wave["if_d"], WINDOW_START, WINDOW_LENGTH)
+
+
+def front_end(folder, hold):
+    run_folder = folder / "frontend"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "frontend_hold.spice").write_text(f".param vhold_p={hold[0]:.6f} vhold_n={hold[1]:.6f}\n")
+    title, body = deck_text(DECKS / "frontend.sp")
+    simulate(run_folder, title, body)
+
+    levels = read_levels(run_folder / "frontend_levels.txt")
+    columns = ("rf_d", "rf_i", "lo_d", "lo_i", "quad_p", "quad_n", "commutated")
+    waves = []
+    for index in range(len(levels)):
+        wave = read_wrdata(run_folder / f"frontend_{index}.txt", columns)
+        wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+        waves.append(wave)
+    if (run_folder / f"frontend_{len(levels)}.txt").exists():
+        raise MeasureError("the front-end run wrote more levels than frontend_levels.txt lists")
+    return levels, waves
+
+
+def injected_tones(text):
+    """Frequency and differential amplitude of each current tone that the IF path deck injects."""
+    tones = []
+    for match in re.finditer(r"^iinject_p\S* 0 qd_p dc 0 sin\(0 ([\d.]+)u ([\d.]+)meg 0 0 0\)$", text, re.M):
+        tones.append((float(match[2]) * 1e6, 2 * float(match[1]) * 1e-6))
+    if len(tones) < 3 or len(tones) != text.count("iinject_n"):
+        raise MeasureError("the IF path deck must inject three or more tones into both drains")
+    return sorted(tones)
+
+
+def if_path(folder):
+    run_folder = folder / "poles"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    title, body = deck_text(DECKS / "poles.sp")
+    tones = injected_tones(body)
+    simulate(run_folder, title, body)
+
+    wave = read_wrdata(run_folder / "poles.txt", ("if_d", "output_cm", "supply", "reference", "qd_p", "qd_n"))
+    wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+    frequencies = [frequency for frequency, _ in tones]
+    outputs = tone_amplitudes(wave.time, wave["if_d"], WINDOW_START, WINDOW_LENGTH, frequencies)
+    magnitudes = [output / amplitude for output, (_, amplitude) in zip(outputs, tones)]
+    operating = {name: average(wave.time, wave[name], WINDOW_START, WINDOW_LENGTH)
+                 for name in ("output_cm", "supply", "reference", "qd_p", "qd_n")}
+    return np.array(frequencies), np.array(magnitudes), operating
+
+
+# FIT
+def fit(folder):
+    frequency, magnitude, operating = if_path(folder)
+    levels, waves = front_end(folder, (operating["qd_p"], operating["qd_n"]))
+    offset = systematic_offset(folder)
+
+    # TRANSCONDUCTOR AND CLIP
+    rf_amplitudes, quad_amplitudes = [], []
+    for wave in waves:
+        time = wave.time
+        rf_amplitudes.append(tone_amplitude(time, wave["rf_d"], WINDOW_START, WINDOW_LENGTH, RF_HZ))
+        quad_amplitudes.append(tone_amplitude(time, wave["quad_p"] - wave["quad_n"], WINDOW_START, WINDOW_LENGTH, RF_HZ))
+    small = waves[0]
+    limit = average(small.time, (small["quad_p"] + small["quad_n"]) / 2, WINDOW_START, WINDOW_LENGTH)
+    if not limit > 0:
+        raise MeasureError(f"mean quad current of a side is {limit:.4g} A, not positive")
+    g1, g3 = clipped_cubic_fit(rf_amplitudes, quad_amplitudes, limit)
+
+    # PORTS
+    rf_v, rf_i = (tone_phasors(small.time, small[name], WINDOW_START, WINDOW_LENGTH, [RF_HZ])[0] for name in ("rf_d", "rf_i"))
+    lo_v, lo_i = (tone_phasors(small.time, small[name], WINDOW_START, WINDOW_LENGTH, [LO_HZ])[0] for name in ("lo_d", "lo_i"))
+    rrf, crf = admittance(rf_v, rf_i, RF_HZ)
+    rlo, clo = admittance(lo_v, lo_i, LO_HZ)
+
+    # SWITCHING AND IF PATH
+    # tanh sets the shape of the switching, and the share of the RF current that reaches the IF
+    # is then taken at the IF itself, where the fit of the whole waveform would weigh the sum products too
+    current = small["quad_p"] - small["quad_n"]
+    vsw, delay, residual = switching_fit(small.time, small["lo_d"], current, small["commutated"],
+                                         WINDOW_START, WINDOW_LENGTH, 1 / LO_HZ)
+    commutated_if = tone_amplitude(small.time, small["commutated"], WINDOW_START, WINDOW_LENGTH, IF_HZ)
+    kq = commutated_if / (quad_amplitudes[0] * switching_share(abs(lo_v), vsw))
+    z0, fp1, fp2 = pole_fit(frequency, magnitude)
+
+    parameters = {
+        "g1": g1, "g3": g3, "i2": limit, "kc": kq * z0, "vsw": vsw, "fp1": fp1, "fp2": fp2, "vos": offset,
+        "vcm": operating["output_cm"], "rrf": rrf, "crf": crf, "rlo": rlo, "clo": clo,
+        "rbias": operating["reference"] / REFERENCE, "idd": operating["supply"],
+    }
+    details = {
+        "levels": levels, "rf_amplitudes": rf_amplitudes, "quad_amplitudes": quad_amplitudes, "kq": kq, "z0": z0,
+        "delay": delay, "residual": residual, "lo_amplitude": abs(lo_v), "frequency": frequency, "magnitude": magnitude,
+    }
+    return parameters, details
+
+
+# MODEL RUNS
+def model_runs(folder, parameters):
+    if not OSDI.is_file():
+        raise MeasureError(f"missing {OSDI}; run make model")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    results = {}
+    for name in ("model_mix", "model_two_tone", "model_p1db"):
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "folded_mixer.osdi").write_bytes(OSDI.read_bytes())
+        (run_folder / "model_card.spice").write_text(
+            f".param vdd={vdd}\n.model mixer_model folded_mixer {card}\n")
+        (run_folder / "model_fixture.spice").write_text((DECKS / "model_fixture.spice").read_text())
+        title, body = deck_text(DECKS / f"{name}.sp")
+        results[name] = simulate(run_folder, title, body, transistors=False)
+    return results
+
+
+def two_tone_intercept(folder):
+    levels, waves = read_sweep(folder)
+    return two_tone_sweep(levels, waves, WINDOW_START)[0].iip3_dbm
+
+
+def compression_point(folder):
+    levels = read_levels(folder / "model_p1db_levels.txt")
+    amplitudes = []
+    for index in range(len(levels)):
+        wave = read_wrdata(folder / f"model_p1db_{index}.txt", ("if_d",))
+        wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+        amplitudes.append(tone_amplitude(wave.time, wave["if_d"], WINDOW_START, WINDOW_LENGTH, IF_HZ))
+    return p1db(levels, amplitudes)[0]
+
+
+def measure():
+    folder = signoff_dir()
+    parameters, details = fit(folder)
+    transistor_gain = transistor_mix(folder)
+
+    # LOG
+    print("front end, level: RF pin amplitude, quad current fundamental, the fitted model's")
+    for level, rf, quad in zip(details["levels"], details["rf_amplitudes"], details["quad_amplitudes"]):
+        fitted = fundamental_out(rf, parameters["g1"], parameters["g3"], parameters["i2"])
+        print(f"  {level:6.1f} dBm: {rf * 1e3:8.3f} mV, {quad * 1e3:7.4f} mA, {fitted * 1e3:7.4f} mA")
+    print(f"switching: commutated share {details['kq']:.4f}, delay {details['delay'] * 1e12:.1f} ps,"
+          f" residual {details['residual']:.4f}, LO pin amplitude {details['lo_amplitude'] * 1e3:.1f} mV")
+    print(f"IF path: {details['z0']:.2f} ohm at DC; measured, fitted (ohm):")
+    for frequency, magnitude in zip(details["frequency"], details["magnitude"]):
+        fitted = details["z0"] / abs((1 + 1j * frequency / parameters["fp1"]) * (1 + 1j * frequency / parameters["fp2"]))
+        print(f"  {frequency / 1e6:7.1f} MHz: {magnitude:8.2f}, {fitted:8.2f}")
+    print("model card: " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()))
+
+    runs = model_runs(folder, parameters)
+    gain = gain_db(runs["model_mix"] / "model_mix.txt")
+    return [
+        ("gain_db", gain, 3),
+        ("transistor_gain_db", transistor_gain, 3),
+        ("gain_error_db", gain - transistor_gain, 3),
+        ("iip3_dbm", two_tone_intercept(runs["model_two_tone"]), 3),
+        ("ip1db_dbm", compression_point(runs["model_p1db"]), 3),
+        ("g1_ms", parameters["g1"] * 1e3, 4),
+        ("g3_ma_per_v3", parameters["g3"] * 1e3, 4),
+        ("i2_ma", parameters["i2"] * 1e3, 4),
+        ("kc_ohm", parameters["kc"], 2),
+        ("vsw_mv", parameters["vsw"] * 1e3, 3),
+        ("fp1_mhz", parameters["fp1"] / 1e6, 2),
+        ("fp2_mhz", parameters["fp2"] / 1e6, 2),
+        ("vos_mv", parameters["vos"] * 1e3, 4),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(run("model", measure))

@@ -1,0 +1,66 @@
+// Behavioural model of the folded double-balanced down-conversion mixer.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module folded_mixer(vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
+    inout vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
+    electrical vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
+    electrical pole1, pole2;
+
+    // TRANSCONDUCTOR AND QUAD
+    // defaults are the fit at tt on the extracted core; the model bench fits every corner
+    parameter real g1 = 11.56e-3 from (0:inf);    // A/V, differential quad current over RF pin voltage
+    parameter real g3 = 62.9e-3;                  // A/V^3
+    parameter real i2 = 0.597e-3 from (0:inf);    // quad current of each side, the clip
+    parameter real kc = 444.8 from (0:inf);       // ohm, commutated current to IF voltage at DC
+    parameter real vsw = 0.181 from (0:inf);      // V of differential LO pin voltage
+
+    // IF PATH
+    parameter real fp1 = 160.3e6 from (0:inf);
+    parameter real fp2 = 1.015e9 from (0:inf);
+    parameter real vos = 43e-6;                   // systematic, no mismatch
+    parameter real vcm = 0.770;
+    parameter real rout = 1.0 from (0:inf);
+
+    // PORTS
+    parameter real rrf = 94.1 from (0:inf);       // differential, in parallel with crf
+    parameter real crf = 0.487e-12 from [0:inf);
+    parameter real rlo = 13.3e3 from (0:inf);     // differential, in parallel with clo
+    parameter real clo = 6.4e-15 from [0:inf);
+    parameter real rbias = 8.21e3 from (0:inf);
+    parameter real idd = 10.9e-3 from [0:inf);
+
+    real vrf, current, half_p, half_n, round, product;
+
+    analog begin
+        // INPUTS AND SUPPLY
+        I(rf_p, rf_n) <+ V(rf_p, rf_n) / rrf + crf * ddt(V(rf_p, rf_n));
+        I(lo_p, lo_n) <+ V(lo_p, lo_n) / rlo + clo * ddt(V(lo_p, lo_n));
+        I(ibias, vss) <+ V(ibias, vss) / rbias;
+        I(vdd, vss) <+ idd;
+
+        // RF CURRENT
+        vrf = V(rf_p, rf_n);
+        current = g1 * vrf - g3 * vrf * vrf * vrf;
+
+        // Each side's quad current can fall to zero but not below, so each half of the signal
+        // current is clipped at -i2 alone. The rounding keeps the corner smooth for the solver.
+        round = 1e-3 * i2;
+        half_p = 0.5 * (0.5 * current - i2 + sqrt((0.5 * current + i2) * (0.5 * current + i2) + round * round));
+        half_n = 0.5 * (-0.5 * current - i2 + sqrt((-0.5 * current + i2) * (-0.5 * current + i2) + round * round));
+
+        // SWITCHING
+        product = kc * tanh(V(lo_p, lo_n) / vsw) * (half_p - half_n) + vos;
+
+        // IF POLES
+        I(pole1, vss) <+ V(pole1, vss) - product;
+        I(pole1, vss) <+ ddt(V(pole1, vss)) / (`M_TWO_PI * fp1);
+        I(pole2, vss) <+ V(pole2, vss) - V(pole1, vss);
+        I(pole2, vss) <+ ddt(V(pole2, vss)) / (`M_TWO_PI * fp2);
+
+        // OUTPUT
+        I(if_p, vss) <+ (V(if_p, vss) - vcm - 0.5 * V(pole2, vss)) / rout;
+        I(if_n, vss) <+ (V(if_n, vss) - vcm + 0.5 * V(pole2, vss)) / rout;
+    end
+endmodule

@@ -23,11 +23,13 @@ The RF transconductor and the switching quad sit in two separate stacks joined b
 
 rf_gm and lo_quad are drawn by `layout/core.py` (gdstk) into `build/gds/`, and every bench of `signoff/mixer.toml` simulates them from their extraction. The other three blocks are simulated from their schematics.
 
+A Verilog-A model, `model/folded_mixer.va`, stands for the whole mixer in system runs. It is fitted at each corner from block runs on the extracted core, and the sign-off compares its gain with the transistors'. `doc/datasheet.rst` gives the pins, the operating conditions, every row at the three corners, the model's parameters and the plots.
+
 The IP has no logic, so nothing is synthesised, no reset test runs and there is no logic fault.
 
 ## Results
 
-The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). "Extracted" means that rf_gm and lo_quad are simulated from the capacitance-only extraction of their layout, the other blocks from their schematics. Neither view holds the heads of the generic poly resistors, which take about 0.4 to 0.5 dB off the gain (design report, "Resistor heads"). The offset is the mean plus 3 sigma of 30 mismatch samples at tt. The design report gives each row on the schematic beside the extracted figure, and the crossings of the ranges from `make crossings`.
+The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). "Extracted" means that rf_gm and lo_quad are simulated from the capacitance-only extraction of their layout, the other blocks from their schematics. Neither view holds the heads of the generic poly resistors and the gate bus of rf_gm, which take about 0.7 dB off the gain at tt and 0.5 dB at ff_hot (design report, "Resistor heads"). The offset is the mean plus 3 sigma of 30 mismatch samples at tt. The design report gives each row on the schematic beside the extracted figure, and the crossings of the ranges from `make crossings`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -44,10 +46,12 @@ The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C)
 | quad and follower sink fall at P1dB (percent) | at most 5 (project) | 1.54, 0.44 | 1.87, 3.32 | 2.92, 0.56 | met, extracted |
 | SSB noise figure, .noise estimate (dB) | at most 16 (stretch) | 17.00 | 16.37 | 17.83 | missed at all three, extracted |
 | conversion gain, stretch (dB) | at least 9 at tt | 9.70 | | | met, extracted |
-| IIP3 from the model (dBm) | at least -4 | | | | open: no model yet |
-| model against transistors (dB) | within 1 | | | | open: no model yet |
+| IIP3 from the model (dBm) | at least -4 | 1.49 | 2.06 | 1.17 | met, model fitted on the extracted core; the whole transistor mixer gives -0.37 at tt (`make two-tone`) |
+| model against transistors (dB) | within 1 | -0.005 | -0.012 | 0.000 | met, model less extracted |
 
 The rows of the project's own at crossings, from the same run: gain 6.89 dB at ff_hot with 1.62 V, quad load drop 0.381 V at ss_cold with 85 C, quad terminal voltage 1.872 V at ff_hot with -40 C and 1.952 V at ss_cold with 1.98 V. The drawn cells: `signoff run signoff/rf_gm.toml` gives 11.58, 12.30 and 10.35 mS (at least 9.4), and `signoff run signoff/lo_quad.toml` 301, 327 and 270 ohm (at least 251), both with zero DRC errors and an LVS match.
+
+Three planted faults are patches under `tests/faults/`, each applied by `signoff run` to a copy: the quad sink mirror gates on the cascode line (caught by quad_load_drop), the route loads on the quad source nodes written in nF (caught by model_agreement) and a missing via in rf_gm (caught by LVS in `signoff/rf_gm.toml`).
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -55,6 +59,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 - `signoff`, the project's sign-off command, must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- OpenVAF, which `make model` runs to compile the Verilog-A model into `build/model/`.
 - Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction of the drawn cells.
 - Python 3.11 with numpy, matplotlib, pytest, gdstk and pillow, which `make setup` installs into `build/venv` from `requirements.txt`.
 
@@ -72,17 +77,18 @@ Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff 
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`.
+`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. `make heads` solves the poly heads and gate of the drawn rf_gm with `layout/heads.py`.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | ip/ | the five blocks and the top level, hand-written SPICE |
-| benches/ | ngspice decks: mix, p1db, lo_margin, offset, startup, lo_loop, lo_drive, noise, op, budget, and rf_gm_gm and lo_quad_conv for the drawn cells; mixer_fixture.spice holds the supply, LO, DUT and load shared by the mixer decks |
-| measure/ | tone power by FFT, P1dB and intercept fits, settling, and the post-processing of each bench |
+| benches/ | ngspice decks: mix, p1db, lo_margin, lo_zin, offset, startup, lo_loop, lo_drive, noise, op, budget, two_tone, and rf_gm_gm and lo_quad_conv for the drawn cells; mixer_fixture.spice holds the supply, LO, DUT and load shared by the mixer decks; `model/` holds the model bench (`bench.py`, a command bench) with its block fixture and decks |
+| model/ | `folded_mixer.va`, the behavioural model |
+| measure/ | tone power by FFT, P1dB and intercept fits, the model's fits, settling, and the post-processing of each bench |
 | tests/ | pytest cases for measure/; `tests/faults/` holds the planted faults, patches that `signoff run` applies to a copy |
-| layout/ | `core.py` draws rf_gm and lo_quad, `plot.py` draws `doc/layout.png` from the GDS |
+| layout/ | `core.py` draws rf_gm and lo_quad, `plot.py` draws `doc/layout.png` from the GDS, `sheet.py` and `heads.py` solve the resistance of drawn poly |
 | gmid/ | gm/ID table generator, lookup and plot (`doc/gmid.png` is generated by `gmid/plot.py`) |
 | signoff/ | `mixer.toml` with the locked `mixer.limits.toml`, `rf_gm.toml` and `lo_quad.toml` for the drawn cells with their own limits, `crossings/` (the crossing corners and their runner), and `pending` |
-| doc/ | design report, design review, design faults, `gmid.png` and `layout.png` |
+| doc/ | datasheet, design report, design review, design faults, `gmid.png`, `layout.png`, and `plots.py` with the datasheet plots it draws |
