@@ -28,7 +28,8 @@ Pins
      - Impedance
    * - vdd
      - supply
-     - 1.62 to 1.98 V; 10.92 / 10.62 / 11.41 mA at tt / ss_cold / ff_hot with the LO running
+     - 1.62 to 1.98 V; 10.92 / 10.62 / 11.41 mA at tt / ss_cold / ff_hot with the LO running (extracted, mix
+       bench)
      - 
    * - vss
      - supply
@@ -36,7 +37,8 @@ Pins
      - 
    * - ibias
      - input
-     - 100 uA sunk into the pin from a reference; 0.82 / 0.86 / 0.79 V at tt / ss_cold / ff_hot
+     - 100 uA sunk into the pin from a reference; 0.82 / 0.86 / 0.79 V at tt / ss_cold / ff_hot (extracted,
+       model bench's IF path run)
      - diode-connected cascode mirror, about 8.2 kohm at tt
    * - rf_p, rf_n
      - input
@@ -50,7 +52,8 @@ Pins
        extracted, lo_zin bench. The port is not matched and reflects nearly all of the LO power
    * - if_p, if_n
      - output
-     - source followers; common mode 0.77 / 0.48 / 1.07 V at tt / ss_cold / ff_hot
+     - source followers; common mode 0.77 / 0.48 / 1.07 V at tt / ss_cold / ff_hot (extracted, model bench's
+       IF path run)
      - about 90 ohm a side, an estimate from the follower's 15 mS and its 24 ohm output resistor; rated for
        2 kohm differential and 0.2 pF a side
 

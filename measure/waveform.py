@@ -30,8 +30,7 @@ class Waveform:
         check_window(self.time, start, length, max_step, source=str(self.path))
 
 
-def read_wrdata(path, required=(), scale="time"):
-    """A table written by wrdata with wr_vecnames; the scale column (time, or frequency for AC) comes first."""
+def read_wrdata(path, required=()):
     path = Path(path)
     try:
         text = path.read_text()
@@ -47,9 +46,9 @@ def read_wrdata(path, required=(), scale="time"):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0].split()
-    if not header or header[0] != scale:
+    if not header or header[0] != "time":
         raise MeasureError(
-            f"{path}: first line must be a header of column names starting with {scale!r}"
+            f"{path}: first line must be a header of column names starting with 'time'"
             " (write with wr_vecnames)"
         )
     if len(set(header)) != len(header):
@@ -95,12 +94,10 @@ def read_wrdata(path, required=(), scale="time"):
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
         raise MeasureError(
-            f"{path}: line {row + 2}: {scale} {time[row]:.6e} does not increase"
+            f"{path}: line {row + 2}: time {time[row]:.6e} does not increase"
             f" (previous {time[row - 1]:.6e})"
         )
-    columns = {name: table[:, index] for index, name in enumerate(header)}
-    columns["time"] = columns[scale]
-    return Waveform(path, columns)
+    return Waveform(path, {name: table[:, index] for index, name in enumerate(header)})
 
 
 def check_window(time, start, length, max_step=None, source="waveform"):
