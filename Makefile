@@ -21,8 +21,10 @@ gmid: setup
 	python3 gmid/plot.py
 
 # DRAWN CORE
+LAYOUT_CELLS := rf_gm lo_quad
+
 layout: setup
-	python3 layout/core.py
+	@for cell in $(LAYOUT_CELLS); do python3 layout/$$cell.py || exit 1; done
 	python3 layout/plot.py
 
 # the poly heads and gates of the drawn rf_gm by a sheet solve, outside CI

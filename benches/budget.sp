@@ -14,7 +14,8 @@ rrf_n srf_n rf_n 50
 
 * BLOCKS
 * the quad gates are held at v_lob +- 0.35 V in place of the LO buffer
-xgm vdd 0 rf_p rf_n v_rfcm gm_p gm_n qs_p qs_n rf_gm
+xin 0 rf_p rf_n v_rfcm g_p g_n rf_input
+xgm vdd 0 g_p g_n gm_p gm_n qs_p qs_n rf_gm
 xquad vdd 0 qs_p qs_n lg_p lg_n qd_p qd_n lo_quad
 xif vdd 0 qd_p qd_n ifs_p ifs_n if_p if_n if_buffer
 elob lob 0 v_lob 0 1
@@ -59,7 +60,7 @@ echo "estimate_db = $&estimate_db"
 * RF SIDE AT 1.9 GHZ
 ac lin 1 1.9g 1.9g
 let vin = v(rf_p) - v(rf_n)
-let vgate = v(xgm.g_p) - v(xgm.g_n)
+let vgate = v(g_p) - v(g_n)
 let isw = (v(qs_p) - v(qs_n))/2*op1.gm_sw
 let input_db = db(mag(vgate/vin))
 let split = mag(isw/(vgate/2/(1/op1.gm_rf + op1.re)))

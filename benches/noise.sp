@@ -39,7 +39,8 @@ vgate_p lg_p lo_bias 0.35
 vgate_n lg_n lo_bias -0.35
 
 * RF PATH
-xgm vdd 0 rf_p rf_n v_rfcm gm_p gm_n qs_p qs_n rf_gm
+xin 0 rf_p rf_n v_rfcm g_p g_n rf_input
+xgm vdd 0 g_p g_n gm_p gm_n qs_p qs_n rf_gm
 * the quad sink currents, copied into the IF path's tails
 vtail_p qs_p tail_p 0
 vtail_n qs_n tail_n 0

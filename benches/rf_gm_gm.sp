@@ -1,5 +1,6 @@
 rf_gm transconductance into the quad source impedance
 .include $ROOT/ip/mixer_bias.spice
+.include $ROOT/ip/rf_input.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -13,8 +14,9 @@ vrf_n srf_n 0 dc 0 ac 0.5 180
 rrf_p srf_p rf_p 50
 rrf_n srf_n rf_n 50
 
-* DEVICE UNDER TEST
-xdut vdd 0 rf_p rf_n v_rfcm src_p src_n out_p out_n rf_gm
+* INPUT NETWORK AND DEVICE UNDER TEST
+xin 0 rf_p rf_n v_rfcm g_p g_n rf_input
+xdut vdd 0 g_p g_n src_p src_n out_p out_n rf_gm
 
 * P-WELL JUNCTIONS
 * Magic extracts no diode for the isolated p-wells, so each source carries its junction here.
