@@ -182,6 +182,86 @@ def region_x(x0, length, index):
     return x0 + 0.15 + index * (length + 0.3)
 
 
+def finger_row(d, x0, y0, length, finger, gates, regions, down, widths=None):
+    """One diffusion of fingers with a gate bar below and above it.
+
+    gates: net of each poly finger, None for a dummy. regions: net of each diffusion between and
+    beside the fingers; nets in down leave the row downwards, the others upwards. The bottom bar is
+    contacted over the regions that leave upwards and the top bar over those that leave downwards,
+    so every finger is fed from both ends. Returns the centre of each region and the bar contacts
+    as (x, y) points, bottom bar first. Each region is strapped in metal 1 over the diffusion only.
+    """
+    widths = widths or {}
+    centres, x = [], x0
+    for r, net in enumerate(regions):
+        width = widths.get(net, 0.3)
+        centres.append(x + width / 2)
+        x += width + (length if r < len(gates) else 0.0)
+    x1 = x
+    bottom = (y0 - 0.6, y0 - 0.27)
+    top = (y0 + finger + 0.27, y0 + finger + 0.6)
+    d.box("diff", x0, y0, x1, y0 + finger)
+
+    # FINGERS
+    for k, net in enumerate(gates):
+        gx = centres[k] + widths.get(regions[k], 0.3) / 2
+        if net is None:
+            d.box("poly", gx, bottom[1], gx + length, y0 + finger + 0.13)
+            cx = gx + length / 2
+            d.box("poly", cx - 0.165, bottom[0], cx + 0.165, bottom[1])
+            d.box("licon", cx - 0.085, bottom[0] + 0.08, cx + 0.085, bottom[1] - 0.08)
+
+            # the gate joins the diffusion on both sides, so the dummy has one net on all three ends
+            rx = centres[k + 1] if k == 0 else centres[k]
+            d.box("li", min(rx, cx) - 0.085, bottom[0], max(rx, cx) + 0.085, bottom[1])
+            d.box("li", rx - 0.085, bottom[0], rx + 0.085, y0 + 0.2)
+        else:
+            d.box("poly", gx, bottom[1], gx + length, top[0])
+
+    # GATE BARS
+    contacts = ([], [])
+    k = 0
+    while k < len(gates):
+        if gates[k] is None:
+            k += 1
+            continue
+        last = k
+        while last + 1 < len(gates) and gates[last + 1] == gates[k]:
+            last += 1
+        gx0 = centres[k] + widths.get(regions[k], 0.3) / 2
+        gx1 = centres[last + 1] - widths.get(regions[last + 1], 0.3) / 2
+        for side, (b0, b1) in enumerate((bottom, top)):
+            d.box("poly", gx0, b0, gx1, b1)
+            d.box("npc", gx0 - 0.1, b0 - 0.1, gx1 + 0.1, b1 + 0.1)
+            for r in range(k + 1, last + 1):
+                if (regions[r] in down) != (side == 1):
+                    continue
+                cx = centres[r]
+                d.box("licon", cx - 0.085, b0 + 0.08, cx + 0.085, b1 - 0.08)
+                d.box("li", cx - 0.085, b0, cx + 0.085, b1)
+                d.box("mcon", cx - 0.085, b0 + 0.08, cx + 0.085, b1 - 0.08)
+                contacts[side].append((cx, (b0 + b1) / 2))
+        k = last + 1
+    d.box("npc", x0, bottom[0] - 0.1, x1, bottom[1] + 0.1)
+
+    # SOURCE AND DRAIN
+    rows = int((finger - 0.2 - 0.17) / 0.34) + 1
+    span = (rows - 1) * 0.34 + 0.17
+    ly0 = y0 + (finger - span) / 2
+    for cx, net in zip(centres, regions):
+        width = widths.get(net, 0.3)
+        columns = max(1, int((width - 0.13 - 0.17) / 0.34 + 1e-6) + 1)
+        first = cx - (columns - 1) * 0.34 / 2
+        for i in range(columns):
+            for j in range(rows):
+                d.box("licon", first + i * 0.34 - 0.085, ly0 + j * 0.34, first + i * 0.34 + 0.085, ly0 + j * 0.34 + 0.17)
+        half = (columns - 1) * 0.17 + 0.085
+        d.box("li", cx - half, ly0 - 0.08, cx + half, ly0 + span + 0.08)
+        d.cuts("mcon", cx - half, ly0, cx + half, ly0 + span, 0.17, 0.19)
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + finger + 0.125)
+    return centres, contacts, x1
+
+
 # RESISTORS
 def high_po(d, cx, y0, length):
     """Vertical res_high_po stripe from y0; returns the two met1 pads."""
@@ -199,6 +279,26 @@ def high_po(d, cx, y0, length):
         d.cuts("mcon", cx - hw + 0.1, lo + 0.01, cx + hw - 0.1, hi - 0.01, 0.17, 0.19)
         d.box("m1", cx - hw + 0.02, lo - 0.025, cx + hw - 0.02, hi + 0.02)
         pads.append((cx - hw + 0.02, lo - 0.025, cx + hw - 0.02, hi + 0.02))
+    return pads
+
+
+def high_po_across(d, x0, cy, length):
+    """Horizontal res_high_po stripe from x0, centred on cy; returns the left and right met1 pads."""
+    hw = HIGH_PO_W / 2
+    body = (x0 + 2.08, x0 + 2.08 + length)
+    d.box("poly", x0, cy - hw, body[1] + 2.08, cy + hw)
+    d.box("polyres", body[0], cy - hw, body[1], cy + hw)
+    pads = []
+    for lo, hi in ((body[0] - 2.0, body[0]), (body[1], body[1] + 2.0)):
+        slots = int((HIGH_PO_W - 0.5) / 0.71) + 1
+        first = cy - (slots - 1) * 0.71 / 2
+        for i in range(slots):
+            d.box("licon", lo, first + i * 0.71 - 0.095, hi, first + i * 0.71 + 0.095)
+        d.box("li", lo - 0.08, cy - hw, hi + 0.08, cy + hw)
+        d.cuts("mcon", lo + 0.01, cy - hw + 0.1, hi - 0.01, cy + hw - 0.1, 0.17, 0.19)
+        d.box("m1", lo - 0.025, cy - hw + 0.02, hi + 0.02, cy + hw - 0.02)
+        pads.append((lo - 0.025, cy - hw + 0.02, hi + 0.02, cy + hw - 0.02))
+    high_po_marks(d, x0, cy - hw, body[1] + 2.08, cy + hw)
     return pads
 
 
@@ -264,6 +364,13 @@ def mim_pair(d, x0, y0, side, gap=1.0):
     d.box("m3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y0 + side + 0.2)
     d.box("m4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + side - 0.1)
     return x1
+
+
+def mim(d, x0, y0, width, length):
+    """One MIM capacitor from (x0, y0) with its top plate on metal 4; the caller draws the metal 3 plate."""
+    d.box("capm", x0, y0, x0 + width, y0 + length)
+    d.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3, 0.2, 0.8)
+    d.box("m4", x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
 
 
 def hbus(d, y, x0, x1, width=0.5):

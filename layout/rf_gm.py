@@ -1,170 +1,221 @@
 from primitives import (
-    HIGH_PO_PITCH, HIGH_PO_W, Drawing, generic_po, hbus, high_po_row, mim_pair, mos_island,
-    strap_ring_side, tap_ring, tapped_po,
+    HIGH_PO_PITCH, HIGH_PO_W, Drawing, finger_row, high_po_across, high_po_row, mim, strap_ring_side,
+    tap_ring,
 )
 
 # SIZES
 GM_L = 0.18
-GM_FINGER = 6.0
-GM_NF = 34
-RE_W = 24.0
-RE_L = 7.6
-RE_GAP = 0.5
+GM_FINGER = 5.1
+GM_QUARTER = 20  # fingers in each of the four quarters
+SOURCE_W = 0.64  # two contact columns, since each source contact adds to RE
+RE_L = 3.03
+RE_STRIPES = 4  # a block; more stripes in parallel put more head contacts in parallel
 RT_L = 7.2
-RTERM_W = 12.0
-RTERM_L = 9.6
-CIN_SIDE = 38.7
-CC_SIDE = 31.6
+CC_AREA = 998.56  # 2 pF a plate, as a 31.6 um square
+
+RING_W = 0.41
+RING_GAP = 0.45
+WELL_GAP = 0.6
+SEPARATOR = 1.6
 
 
 # RF TRANSCONDUCTOR
 def rf_gm():
     d = Drawing("rf_gm")
-    half = GM_NF // 2
-    pitch = GM_L + 0.3
+    finger = GM_FINGER
+    widths = {"src_p": SOURCE_W, "src_n": SOURCE_W}
 
     # PAIR
     # A B B A, one isolated p-well for each quarter, so both sources see the same well junction
-    ring_gap = 0.45
-    ring_w = 0.41
-    well_gap = 0.6
-    separator = 1.6
-    margin = ring_gap + ring_w + well_gap
-    step = (half + 2) * pitch + 0.3 + 2 * margin + separator
-    ring_y = (-1.0 - ring_w, -1.0)
-    top_ring = (GM_FINGER + 0.5, GM_FINGER + 0.5 + ring_w)
-    hole_y = (ring_y[0] - well_gap, top_ring[1] + well_gap)
+    quarters = []
+    x = 0.0
+    for side in "pnnp":
+        gates = [None] + [f"g_{side}"] * GM_QUARTER + [None]
+        regions = [f"src_{side}"] + [f"src_{side}" if r % 2 == 0 else f"d_{side}" for r in range(GM_QUARTER + 1)] + [f"src_{side}"]
+        quarters.append((side, gates, regions))
+    margin = RING_GAP + RING_W + WELL_GAP
+    row_w = sum(widths.get(net, 0.3) for net in quarters[0][2]) + len(quarters[0][1]) * GM_L
+    x = -(4 * (row_w + 2 * margin) + 3 * SEPARATOR) / 2
+    cc_w = round(row_w + 2 * margin + SEPARATOR - 1.9, 1)
+    cc_l = round(CC_AREA / cc_w, 2)
+    rows = []
+    for side, gates, regions in quarters:
+        x0 = x + margin
+        centres, contacts, x1 = finger_row(d, x0, 0.0, GM_L, finger, gates, regions, {"src_p", "src_n"}, widths)
+        rows.append((side, x0, x1, centres, regions, contacts))
+        x = x1 + margin + SEPARATOR
 
-    # the B drains stop under the lower drain bus, so the RT legs over them can drop to the upper one
-    bus = {"g_p": -4.1, "g_n": -4.9, "src_p": -6.35, "src_n": -8.15, "d_n": 9.6, "d_p": 10.4}  # gap against gate to source coupling
-    widths = {"src_p": 1.4, "src_n": 1.4}  # wide source buses, since any ohm there adds to RE
-    band = {net: (bus[net] - width / 2, bus[net] + width / 2) for net, width in widths.items()}
-    up = {"d_p", "d_n"}
-    segments = []
-    for i, side in enumerate("pnnp"):
-        gates = [None] + [f"g_{side}"] * half + [None]
-        regions = [f"src_{side}"] + [f"src_{side}" if r % 2 == 0 else f"d_{side}" for r in range(half + 1)] + [f"d_{side}"]
-        if i >= 2:
-            gates, regions = gates[::-1], regions[::-1]
-        segments.append(((i - 2) * step + separator / 2 + margin, gates, regions, f"src_{side}"))
+    bottom_ring = (-1.0 - RING_W, -1.0)
+    top_ring = (finger + 1.0, finger + 1.0 + RING_W)
+    rail = {"bottom": (-2.0, -0.8), "top": (finger + 0.8, finger + 2.0)}
+    source_plate = (-4.5, -2.4)
+    drain_plate = (finger + 2.4, finger + 4.5)
     holes = []
-    for x0, gates, regions, body in segments:
-        x1 = mos_island(d, x0, 0.0, GM_L, GM_FINGER, gates, regions, up, bus, ring_y, body, widths)
-        tap_ring(d, x0 - ring_gap, ring_y[1], x1 + ring_gap, top_ring[0], "p", ring_w)
+    for side, x0, x1, centres, regions, contacts in rows:
+        tap_ring(d, x0 - RING_GAP, bottom_ring[1], x1 + RING_GAP, top_ring[0], "p", RING_W)
         holes.append((x0 - margin, x1 + margin))
 
+        # GATE RAILS
+        # each bar contact drops to its rail, and the two rails meet at both ends of the row
+        for (cx, cy), level in [(point, "bottom") for point in contacts[0]] + [(point, "top") for point in contacts[1]]:
+            r0, r1 = rail[level]
+            if level == "bottom":
+                d.box("m1", cx - 0.13, r0, cx + 0.13, cy + 0.15)
+                d.cuts("via1", cx - 0.075, r0 + 0.085, cx + 0.075, r1 - 0.085, 0.15, 0.17)
+            else:
+                d.box("m1", cx - 0.13, cy - 0.15, cx + 0.13, r1)
+                d.cuts("via1", cx - 0.075, r0 + 0.085, cx + 0.075, r1 - 0.085, 0.15, 0.17)
+        rail_x = (x0 - RING_GAP - RING_W, x1 + RING_GAP + RING_W)
+        for r0, r1 in rail.values():
+            d.box("m2", rail_x[0], r0, rail_x[1], r1)
+
+        # the rails also meet over every source strap, where metal 2 adds only gate to source capacitance
+        joins = [rail_x[0] + 0.25, rail_x[1] - 0.25] + [cx for cx, net in zip(centres[1:-1], regions[1:-1]) if net.startswith("src")]
+        for jx in joins:
+            d.box("m2", jx - 0.25, rail["bottom"][0], jx + 0.25, rail["top"][1])
+
+        # one gate line in metal 3 for each phase: g_p over the bottom rails, g_n over the top ones
+        level = "bottom" if side == "p" else "top"
+        r0, r1 = rail[level]
+        d.stack(rail_x[0], r0, rail_x[1], r1, "m2", "m3")
+
+        # SOURCE AND DRAIN STRAPS
+        for cx, net in zip(centres, regions):
+            if net.startswith("src"):
+                d.box("m1", cx - 0.25, source_plate[0] + 0.1, cx + 0.25, finger - 0.04)
+                d.cuts("via1", cx - 0.075, source_plate[0] + 0.185, cx + 0.075, source_plate[1] - 0.085, 0.15, 0.17)
+
+                # the strap crosses the p-well ring, which ties the body to the source
+                d.box("mcon", cx - 0.085, bottom_ring[0] + 0.12, cx + 0.085, bottom_ring[0] + 0.29)
+            else:
+                d.box("m1", cx - 0.13, 0.04, cx + 0.13, drain_plate[1] - 0.1)
+                d.cuts("via1", cx - 0.075, drain_plate[0] + 0.085, cx + 0.075, drain_plate[1] - 0.185, 0.15, 0.17)
+        plate_x = (x0 - RING_GAP, x1 + RING_GAP)
+        for plate in (source_plate, drain_plate):
+            d.stack(plate_x[0], plate[0], plate_x[1], plate[1], "m2", "m3")
+
+    # gate lines across the row and down to the cell's lower edge at its two ends
+    cell_x = (holes[0][0] - 1.03 - 0.4 - 2.0, holes[-1][1] + 1.03 + 0.4 + 2.0)
+    gate_drop = {"p": cell_x[0] + 0.5, "n": cell_x[1] - 0.5}
+    for side, level in (("p", "bottom"), ("n", "top")):
+        r0, r1 = rail[level]
+        gx = gate_drop[side]
+        d.stack(min(gx - 0.5, holes[0][0]), r0, max(gx + 0.5, holes[-1][1]), r1, "m3", "m4")
+
     # DEEP N-WELL AND ITS RING
-    hole_x0, hole_x1 = holes[0][0], holes[-1][1]
-    dn = (hole_x0 - 1.03, hole_y[0] - 1.03, hole_x1 + 1.03, hole_y[1] + 1.03)
+    hole_y = (bottom_ring[0] - WELL_GAP, top_ring[1] + WELL_GAP)
+    dn = (holes[0][0] - 1.03, hole_y[0] - 1.03, holes[-1][1] + 1.03, hole_y[1] + 1.03)
     d.box("dnwell", *dn)
     out = (dn[0] - 0.4, dn[1] - 0.4, dn[2] + 0.4, dn[3] + 0.4)
     d.box("nwell", out[0], out[1], out[2], hole_y[0])
     d.box("nwell", out[0], hole_y[1], out[2], out[3])
-    d.box("nwell", out[0], out[1], hole_x0, out[3])
-    d.box("nwell", hole_x1, out[1], out[2], out[3])
+    d.box("nwell", out[0], out[1], holes[0][0], out[3])
+    d.box("nwell", holes[-1][1], out[1], out[2], out[3])
     for left, right in zip(holes, holes[1:]):
         d.box("nwell", left[1], out[1], right[0], out[3])
-    tap_ring(d, dn[0] + 0.51, dn[1] + 0.51, dn[2] - 0.51, dn[3] - 0.51, "n", ring_w)
-    for side in (-1, 1):
-        x = dn[0] + 0.1 if side < 0 else dn[2] - 0.51
-        strap_ring_side(d, x, 0.0, x + ring_w, GM_FINGER)
-
-    # BUSES
-    reach = 39.0
-    for net, y in bus.items():
-        hbus(d, y, -reach, reach, widths.get(net, 0.5))
-
-    # the src_p bus carries metal 3 as well, since the far A quarters feed it
-    d.stack(-reach, band["src_p"][0], reach, band["src_p"][1], "m2", "m3")
+    tap_ring(d, dn[0] + 0.51, dn[1] + 0.51, dn[2] - 0.51, dn[3] - 0.51, "n", RING_W)
+    for x in (dn[0] + 0.1, dn[2] - 0.51):
+        strap_ring_side(d, x, dn[1] + 0.1, x + RING_W, dn[3] - 0.1)
 
     # DEGENERATION
-    # One stripe on the pair's axis: src_p head, the RE_p body, the tap src_c, the RE_n body and
-    # the src_n head. The signal current then crosses no head at the tap, and the src_n head
-    # returns to its bus up both sides.
-    body_top = band["src_n"][0] - 0.35 - 1.13
-    low, top = tapped_po(d, 0.0, body_top, RE_W, RE_L, RE_GAP, rows=2)
-    d.stack(*top, "m1", "m3")
-    d.box("m3", top[0], top[1], top[2], band["src_p"][0] + 0.5)
-    d.stack(low[0] - 4.5, low[1], low[2] + 4.5, low[3], "m1", "m3")
-    for side in (-1, 1):
-        x0, x1 = sorted((side * (RE_W / 2 + 0.5), side * (RE_W / 2 + 4.4)))
-        d.box("m2", x0, low[1], x1, band["src_n"][1])
-        d.box("m3", x0, low[1], x1, band["src_n"][1])
-        d.stack(x0, band["src_n"][0], x1, band["src_n"][1], "m2", "m3")
-    re_bottom = low[1]
+    # 2RE is eight res_high_po stripes between the sources, whose kit model holds their heads. Four
+    # lie across each A to B boundary, so the signal current leaves a source plate straight into a head.
+    re_top = out[1] - 1.2
+    for left, right in ((rows[0], rows[1]), (rows[3], rows[2])):
+        boundary = (left[2] + right[1]) / 2 if left[1] < right[1] else (left[1] + right[2]) / 2
+        x0 = boundary - (2.08 + RE_L / 2)
+        heads = []
+        for k in range(RE_STRIPES):
+            cy = re_top - HIGH_PO_W / 2 - k * (HIGH_PO_W + 1.4)
+            heads.append(high_po_across(d, x0, cy, RE_L))
+        bottom = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4
+        for index, (quarter, outward) in enumerate(((left, -1), (right, 1))):
+            x_in = heads[0][index][2] if index == 0 else heads[0][index][0]
+            x_out = x_in + outward * 6.0
+            riser = (min(x_in, x_out), bottom, max(x_in, x_out), source_plate[1])
+            for head in heads:
+                d.stack(*head[index], "m1", "m2")
+            d.stack(riser[0], bottom, riser[2], source_plate[0], "m2", "m3")
+            d.box("m3", riser[0], riser[1], riser[2], riser[3])
 
-    # TERMINATION
-    rfcm_y = min(body_top - RTERM_L - 1.13, re_bottom) - 0.6
-    for side, p in ((-1, "p"), (1, "n")):
-        rt_x = side * 35.0
-        low, high = generic_po(d, rt_x, body_top - RTERM_L / 2, RTERM_W, RTERM_L, rows=2)
-        d.box("m1", rt_x - 1.0, high[1], rt_x + 1.0, bus[f"g_{p}"] + 0.25)
-        d.stack(rt_x - 1.0, bus[f"g_{p}"] - 0.25, rt_x + 1.0, bus[f"g_{p}"] + 0.25, "m1", "m2")
-        d.stack(*low, "m1", "m2")
-        d.box("m2", low[0], rfcm_y, low[2], low[3])
-    d.pin("m2", "v_rfcm", -41.0, rfcm_y - 0.25, 41.0, rfcm_y + 0.25)
-    for net in ("src_p", "src_n"):
-        d.pin("m2", net, -reach, band[net][0], reach, band[net][1])
+    # SOURCE NETS
+    # the two B plates meet on the axis, and a metal 4 line joins the two A plates over the row
+    b_plates = (rows[1][2] + RING_GAP, rows[2][1] - RING_GAP)
+    d.stack(b_plates[0], source_plate[0], b_plates[1], source_plate[1], "m2", "m3")
+    d.pin("m3", "src_n", -1.0, source_plate[0], 1.0, source_plate[1])
+    a_span = (rows[0][1] - RING_GAP, rows[3][2] + RING_GAP)
+    d.box("m4", a_span[0], source_plate[0], a_span[1], source_plate[1])
+    for quarter in (rows[0], rows[3]):
+        x0, x1 = quarter[1] - RING_GAP, quarter[2] + RING_GAP
+        d.cuts("via3", x0 + 0.2, source_plate[0] + 0.2, x1 - 0.2, source_plate[1] - 0.2, 0.2, 0.2)
+    d.pin("m4", "src_p", -1.0, source_plate[0], 1.0, source_plate[1])
 
     # LOADS RT
-    rt_y = 12.3
-    roles = ["dummy", "d_p", "d_n", "d_n", "d_p", "dummy"]
-    pads = high_po_row(d, 0.0, rt_y, RT_L, roles)
-    for role, (low, high) in zip(roles, pads):
-        cx = (low[0] + low[2]) / 2
-        if role == "dummy":
-            continue
-        d.box("m1", cx - 0.5, bus[role] - 0.25, cx + 0.5, low[1])
-
-        # the d_n legs stand over the B quarters and land on their drain strips, whose vias reach the bus
-        if role == "d_p":
-            d.stack(cx - 0.5, bus[role] - 0.25, cx + 0.5, bus[role] + 0.25, "m1", "m2")
-    vdd_bar = pads[1][1]
-    d.box("m1", pads[1][1][0], vdd_bar[1], pads[4][1][2], vdd_bar[3])
+    # one leg above each quarter, dummies beside the outer legs; every drain plate rises in metal 3
+    # to its leg's lower head and on to its own CC
+    rt_y = out[3] + 1.6
+    legs = [(sum(row[1:3]) / 2, f"d_{row[0]}") for row in rows]
+    dummies = [legs[0][0] - HIGH_PO_W - 1.5, legs[-1][0] + HIGH_PO_W + 1.5]
+    pads = {}
+    for cx, role in [(dummies[0], "dummy")] + legs + [(dummies[1], "dummy")]:
+        pads[cx] = (role, high_po_row(d, cx, rt_y, RT_L, [role]))
     poly_top = rt_y + RT_L + 4.16
-    x_edge = 2.5 * HIGH_PO_PITCH + HIGH_PO_W / 2
-    ring = (-x_edge - 0.8, rt_y - 0.8, x_edge + 0.8, poly_top + 0.8)
-    tap_ring(d, *ring, "p", ring_w)
-    for i in (0, 5):
-        side = -1 if i == 0 else 1
-        for pad in pads[i]:
-            x_in = pad[0] if side < 0 else pad[2]
-            x_out = ring[0] - ring_w if side < 0 else ring[2] + ring_w
-            d.box("m1", x_out, pad[1], x_in, pad[3])
-    d.pin("m1", "vss", ring[0] - ring_w, ring[1], ring[0], ring[3])
-    strap_ring_side(d, ring[0] - ring_w, ring[1], ring[0], ring[3])
-    strap_ring_side(d, ring[2], ring[1], ring[2] + ring_w, ring[3])
+    ring = (dummies[0] - HIGH_PO_W / 2 - 0.8, rt_y - 0.8, dummies[1] + HIGH_PO_W / 2 + 0.8, poly_top + 0.8)
+    tap_ring(d, *ring, "p", RING_W)
+    strap_ring_side(d, ring[0] - RING_W, ring[1], ring[0], ring[3])
+    strap_ring_side(d, ring[2], ring[1], ring[2] + RING_W, ring[3])
+    d.pin("m1", "vss", ring[0] - RING_W, ring[1], ring[0], ring[3])
+    vdd_y = (rt_y + RT_L + 2.08, rt_y + RT_L + 4.08)
+    for cx, (role, [(low, high)]) in pads.items():
+        if role == "dummy":
+            side = -1 if cx < 0 else 1
+            for pad in (low, high):
+                x_out = ring[0] - RING_W if side < 0 else ring[2] + RING_W
+                d.box("m1", min(x_out, pad[0]), pad[1], max(x_out, pad[2]), pad[3])
+            continue
+        d.stack(*low, "m1", "m3")
+        d.stack(*high, "m1", "m2")
 
-    # SUPPLY
-    vdd_y = ring[3] + ring_w + 0.6
-    d.box("m1", -0.6, vdd_bar[3], 0.6, vdd_y + 0.6)
-    d.pin("m1", "vdd", dn[0] + 0.1, vdd_y, 0.6, vdd_y + 0.6)
-    d.box("m1", dn[0] + 0.1, 0.0, dn[0] + 0.51, vdd_y + 0.6)
-    d.box("m1", dn[2] - 0.51, 0.0, dn[2] - 0.1, vdd_y + 0.6)
-    d.box("m1", -0.6, vdd_y, dn[2] - 0.1, vdd_y + 0.6)
+    # deep n-well ring to vdd at both ends of the cell, in metal 2 over the load ring's straps
+    for x in (dn[0] + 0.1, dn[2] - 0.51):
+        d.stack(x, dn[3] - 1.0, x + RING_W, dn[3] - 0.1, "m1", "m2")
+        d.box("m2", x, dn[3] - 1.0, x + RING_W, vdd_y[1])
+    d.box("m2", dn[0] + 0.1, vdd_y[0], dn[2] - 0.1, vdd_y[1])
+    d.pin("m2", "vdd", -1.0, vdd_y[0], 1.0, vdd_y[1])
 
     # FOLDING CAPACITORS CC
-    cc_y = vdd_y + 3.0
-    for side, net in ((-1, "p"), (1, "n")):
-        x0 = 1.0 if side > 0 else -1.0 - 2 * CC_SIDE - 1.0
-        mim_pair(d, x0, cc_y, CC_SIDE)
-        strap_x = side * 31.0
-        d.stack(strap_x - 0.5, bus[f"d_{net}"] - 0.25, strap_x + 0.5, bus[f"d_{net}"] + 0.25, "m2", "m3")
-        d.box("m3", strap_x - 0.5, bus[f"d_{net}"] - 0.25, strap_x + 0.5, cc_y)
-        mid = x0 + CC_SIDE + 0.5
-        d.pin("m4", f"out_{net}", mid - 1.0, cc_y + CC_SIDE / 2 - 1.0, mid + 1.0, cc_y + CC_SIDE / 2 + 1.0)
+    # one 2 pF MIM above each quarter on a metal 3 sheet that runs down to the drain plate
+    cc_y = ring[3] + RING_W + 1.5
+    tops = []
+    for side, x0, x1, *_ in rows:
+        cx = (x0 + x1) / 2
+        sheet = (cx - cc_w / 2 - 0.3, drain_plate[0], cx + cc_w / 2 + 0.3, cc_y + cc_l + 0.3)
+        d.box("m3", *sheet)
+        mim(d, cx - cc_w / 2, cc_y, cc_w, cc_l)
+        tops.append(cx)
 
-    # INPUT COUPLING
-    cin_top = rfcm_y - 1.5
-    for side, net in ((-1, "p"), (1, "n")):
-        x0 = 1.0 if side > 0 else -1.0 - 2 * CIN_SIDE - 1.0
-        cin_y = cin_top - CIN_SIDE
-        mim_pair(d, x0, cin_y, CIN_SIDE)
-        gate_x = side * 38.5
-        d.box("m4", gate_x - 0.5, cin_top - 1.0, gate_x + 0.5, bus[f"g_{net}"] + 0.25)
-        d.stack(gate_x - 0.5, bus[f"g_{net}"] - 0.25, gate_x + 0.5, bus[f"g_{net}"] + 0.25, "m2", "m4")
-        mid = x0 + CIN_SIDE + 0.5
-        d.pin("m3", f"rf_{net}", mid - 0.3, cin_y + 1.0, mid + 0.3, cin_y + 3.0)
+    # the two B sheets meet on the axis, and a metal 4 line joins the two A sheets over the drain plates
+    d.box("m3", tops[1], drain_plate[0], tops[2], drain_plate[1])
+    d.box("m4", tops[0] - cc_w / 2, drain_plate[0], tops[3] + cc_w / 2, drain_plate[1])
+    for cx in (tops[0], tops[3]):
+        d.cuts("via3", cx - cc_w / 2 + 0.2, drain_plate[0] + 0.2, cx + cc_w / 2 - 0.2, drain_plate[1] - 0.2, 0.2, 0.2)
+
+    # outputs: out_n joins the two B plates on the axis, out_p the two A plates above the row
+    d.box("m4", tops[1], cc_y + cc_l / 2 - 2.0, tops[2], cc_y + cc_l / 2 + 2.0)
+    d.pin("m4", "out_n", -1.0, cc_y + cc_l / 2 - 2.0, 1.0, cc_y + cc_l / 2 + 2.0)
+    line = (cc_y + cc_l + 1.5, cc_y + cc_l + 5.5)
+    for cx in (tops[0], tops[3]):
+        d.box("m4", cx - cc_w / 2 + 0.1, cc_y + cc_l - 1.0, cx + cc_w / 2 - 0.1, line[1])
+    d.box("m4", tops[0], line[0], tops[3], line[1])
+    d.pin("m4", "out_p", -1.0, line[0], 1.0, line[1])
+
+    # GATE PINS
+    # both gate lines drop to the cell's lower edge, where rf_input meets them
+    pin_y = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4 - 1.5
+    for side, level in (("p", "bottom"), ("n", "top")):
+        gx = gate_drop[side]
+        d.box("m3", gx - 0.5, pin_y, gx + 0.5, rail[level][1])
+        d.pin("m3", f"g_{side}", gx - 0.5, pin_y, gx + 0.5, pin_y + 1.0)
     return d
 
 
