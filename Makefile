@@ -21,7 +21,7 @@ gmid: setup
 	python3 gmid/plot.py
 
 # DRAWN CORE
-LAYOUT_CELLS := rf_gm lo_quad
+LAYOUT_CELLS := rf_input rf_gm lo_quad
 
 layout: setup
 	@for cell in $(LAYOUT_CELLS); do python3 layout/$$cell.py || exit 1; done

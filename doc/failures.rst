@@ -159,3 +159,14 @@ whole transistor mixer at tt.
   commutated waveform, which weighs the sum products and read 0.5 dB low.
 - Fix: the IF path is measured with the LO running, from seven current tones injected into the quad drains, and
   the share is read at 50 MHz, with the tanh fit setting Vsw only. The error is now within 0.02 dB at every corner.
+
+Termination sized on the other kit model
+========================================
+
+The first size of the rf_input termination, three res_high_po_5p73 stripes a side with l = 1.45 um, gave
+51.6 ohm a side at tt in an operating-point run, 3.3 percent over the design's 50 ohm.
+
+- Cause: l came from the kit's fixed-width model, 68 ohm of ends and 56.46 ohm per um of body. The simulations
+  read the kit's continuous model, which gives a 5.73 um stripe 58.8 ohm of heads and 56.7 ohm per um over
+  l + 0.25 um.
+- Fix: l = 1.36 um, 49.9 ohm a side at tt, 55.5 at ss_cold and 44.0 at ff_hot.

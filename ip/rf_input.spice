@@ -8,8 +8,13 @@ XCin_n1 g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XCin_n2 g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * TERMINATION
-* 2 x 50 ohm to the common-mode bias. The kit's generic poly model holds the body only, so the
-* body is 38.5 ohm and the two heads (35 contacts a row at 145 ohm, two rows) add about 10 ohm.
-XRt_p g_p v_rfcm sky130_fd_pr__res_generic_po w=12 l=9.6
-XRt_n g_n v_rfcm sky130_fd_pr__res_generic_po w=12 l=9.6
+* 2 x 50 ohm to the common-mode bias as three 150 ohm stripes a side. The kit's 5.73 um model
+* holds the heads and contacts, so the simulated netlist holds them too.
+* l=1.36: 59 ohm of heads and 91 ohm of body a stripe at tt
+XRt_p1 g_p v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
+XRt_p2 g_p v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
+XRt_p3 g_p v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
+XRt_n1 g_n v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
+XRt_n2 g_n v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
+XRt_n3 g_n v_rfcm vss sky130_fd_pr__res_high_po_5p73 l=1.36
 .ends rf_input
