@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout heads model test signoff check mix two-tone crossings datasheet clean
+.PHONY: all setup gmid layout heads structures model test signoff check mix two-tone crossings datasheet clean
 
 all: gmid
 
@@ -30,6 +30,12 @@ layout: setup
 # the poly heads and gates of the drawn rf_gm by a sheet solve, outside CI
 heads: setup layout
 	python3 layout/heads.py
+
+# small test cells read against a hand count of their resistance, outside CI
+structures: setup
+	python3 layout/structures.py
+	signoff extract layout/structures.toml
+	python3 layout/structures.py --table build/extracted
 
 # BEHAVIOURAL MODEL
 model: build/model/folded_mixer.osdi

@@ -760,6 +760,177 @@ isolated p-well, so each RF pair source keeps the p-well to deep n-well junction
 wells of a side hold 235 um2 and 87 um of edge, which the kit's diode gives as 84 fF at 1.3 V of reverse bias.
 The follower p-wells keep the first cut's estimate (102 fF a side with wiring), as if_buffer is not drawn.
 
+Resistance extraction
+=====================
+
+Magic's resistance extraction (``parasitics = "rc"``) gives rf_gm 8.97 mS at tt against 11.58 mS from the
+capacitance-only view. To find which part of its network is real, ``make structures`` draws eight small test
+cells, extracts each with ``signoff extract`` at ``parasitics = "rc"``, solves Magic's wiring resistors for the
+resistance from each pin to the device terminal that it feeds, and prints that beside a hand count. Every figure
+in this section comes from that command.
+
+The hand counts use Magic's own values at tt: poly 48.2 ohm/sq, n diffusion 120, li 12.8 and metal 1 0.125 ohm/sq,
+a poly contact 152 ohm, a diffusion contact 185 ohm and an mcon 9.3 ohm. A difference is then in the network, not
+in the numbers. Each pin is labelled over its whole metal-1 pad or strap, and Magic takes the label's centre as
+the pin.
+
+Contacted heads
+---------------
+
+Generic-poly resistors of 2 um length, the heads drawn as in rf_gm. The hand count is the 0.56 um of poly
+between the marker and the contacts, the contacts and mcons in parallel, and the metal-1 pad, which carries the
+current of each half to the pin at its middle (a sixth of the pad's end-to-end resistance).
+
+.. list-table:: One head, pin to device terminal, in ohm
+   :header-rows: 1
+
+   * - Head
+     - Hand count
+     - Magic
+     - Verdict
+   * - 24 um, two rows (140 contacts)
+     - 2.75
+     - 7.10
+     - high, 2.6 times
+   * - 24 um, one row (70 contacts)
+     - 4.30
+     - 4.45
+     - right
+   * - 4 um, one row (11 contacts)
+     - 21.55
+     - 22.73
+     - right
+
+The one-row heads agree within 5%; Magic runs the poly from the centre of the contact row, not its edge. The
+two-row head reads 2.6 times the hand count, and more than the one-row head with half its contacts. Reading the
+GDS into Magic and writing it back as a layout shows why: Magic merges the two rows of each head into one
+contact region of 23.6 by 0.51 um, while it keeps the 70 cuts of a single row apart, and its resistance
+extraction ties each contact region to the network at a single point, the region's centre. The current of the
+whole head then converges on that point through the li and the poly. The silicon has 140 separate cuts, so the
+hand count stands and Magic's two-row figure is an artifact. The RE and termination heads of rf_gm have two rows.
+
+Tapped stripe
+-------------
+
+Two 24 by 2 um bodies in one stripe, joined by 0.5 um of plain poly with no pin, two rows at each end head.
+
+.. list-table:: In ohm
+   :header-rows: 1
+
+   * - Item
+     - Hand count
+     - Magic
+     - Verdict
+   * - End head, pin to body
+     - 2.75
+     - 7.10
+     - high, as the two-row head
+   * - Tap, body to body
+     - 1.00
+     - 1.00
+     - right
+
+Magic gives the tap its own net with one resistor between the two body ends, the 0.5 um of 24 um poly exactly.
+With the tap at the signal's virtual ground each half sees 0.5 ohm of it, as in the hand count. What Magic adds
+to a tapped stripe sits at its end heads, not at the tap.
+
+High-resistance poly
+--------------------
+
+One res_high_po_5p73 stripe of l = 1 um. The kit's model holds both heads and their contacts in its end
+resistance, so the hand count for the wiring between pad and device is nil.
+
+.. list-table:: Pin to device terminal, in ohm
+   :header-rows: 1
+
+   * - Head
+     - Hand count
+     - Magic
+     - Verdict
+   * - Lower
+     - 0
+     - 2.62
+     - high, counted twice
+   * - Upper
+     - 0
+     - 0.21
+     - high, counted twice
+
+Magic puts the lower device terminal 0.08 um inside the body and the upper one at the middle of the upper
+contact slots, so the two heads of one stripe get different additions. Both are counted on top of the model's
+end resistance. Together they are under 1% of a 480 ohm RT leg, and we leave them.
+
+Gate fingers
+------------
+
+One nfet_01v8 finger of 6 by 0.18 um, R = 1607 ohm of poly end to end, its source and drain strapped in metal 1.
+The feed of one end is 258 ohm: the contact, its mcon, the contact pad and the 0.27 um neck to the diffusion.
+The channel loads the finger evenly along its width, so the effective gate resistance is R/3 from one end and
+R/12 from both; the hand count adds the feed, halved for two ends.
+
+.. list-table:: Gate pin to the device's gate terminal, in ohm
+   :header-rows: 1
+
+   * - Feed
+     - Hand count
+     - Magic
+     - Feed and R/2 to the middle
+     - Verdict
+   * - One end
+     - 793
+     - 1061
+     - 1061
+     - high by R/6
+   * - Both ends
+     - 263
+     - 531
+     - 530
+     - high by R/6, twice the hand count
+
+In both cells Magic puts the device's gate terminal at one point, the middle of the finger (3.0 um up the
+channel, on the gate's centre line), and runs the poly to it as a plain strip. One end then reads the feed and
+R/2, and two ends read half of that: a second feed halves Magic's figure, where the channel sees a quarter. Its
+figures agree with this point model within 1 ohm and are high by R/6 = 268 ohm for either feed. The fingers of
+rf_gm are fed from the bottom bar only, so over 34 fingers a side Magic's gate holds about 8 ohm that the
+channel does not see.
+
+Source diffusion
+----------------
+
+The source region of the same finger: 17 diffusion contacts over 6 um, li, 16 mcons and a metal-1 strap, once
+with the pin on the strap and once fed from one end through a 1.4 um metal-2 bus as in rf_gm.
+
+.. list-table:: Source pin to the device's source terminal, in ohm
+   :header-rows: 1
+
+   * - Feed
+     - Hand count
+     - Magic
+     - Verdict
+   * - Pin on the strap
+     - 13.00
+     - 14.98
+     - high by 2 ohm
+   * - From the bus
+     - 15.96
+     - 17.85
+     - high by 1.9 ohm
+
+The contacts are 10.9 ohm of the 13.0. Magic keeps the 17 cuts apart, and its figure exceeds the hand count mostly
+by the diffusion it counts from the centre line of the contact column to the gate edge, 0.15 um or 3.0 ohm, where
+the hand count takes the 0.065 um from the contacts' edge (1.3 ohm). The strap, via and bus wiring agree. The
+difference is 1.7 ohm for one region, and about 0.1 ohm a side in rf_gm, whose 18 source regions a side work in
+parallel.
+
+What is real
+------------
+
+The tap, the one-row heads, the metal wiring and the source regions come out of Magic as counted by hand, within
+2 ohm. Magic is high in two places, both of them items of rf_gm: two-row contact heads, which it merges into one
+region tied at one point, and gate fingers, whose gate terminal it puts at the middle of the finger. Its
+resistance view of rf_gm is therefore pessimistic, and the sign-off keeps capacitance-only extraction with the
+heads and gate counted by hand (see "Resistor heads").
+
 Resistor heads
 ==============
 
@@ -799,12 +970,10 @@ not run with the heads; with less gain before the quad clips, P1dB should sit hi
 The if_buffer output resistors (res_generic_po, 4 by 2 um, 24 ohm) are not drawn yet. Drawn as they stand, each
 head would add about 20 ohm, so they need the same treatment when if_buffer is laid out.
 
-Magic's own resistance extraction was also tried on rf_gm (``parasitics = "rc"`` in a copy of
-signoff/rf_gm.toml, outside the sign-off). It gives 8.97 mS at tt and 8.18 mS at ff_hot, against 11.58 and
-10.35 mS capacitance-only. Magic puts each device terminal at one point of its network, so we checked the
-network against a finite-difference solve of the drawn poly (``python3 layout/heads.py``, which reads
-build/gds/rf_gm.gds). The sheet is 48.2 ohm/sq, each contact is a 145 ohm resistor onto its head metal (160.8 ohm
-for a gate contact with its mcon, strap and via), and every gate finger draws an equal share of the current.
+We checked the hand count against a finite-difference solve of the drawn poly (``python3 layout/heads.py``,
+which reads build/gds/rf_gm.gds). The sheet is 48.2 ohm/sq, each contact is a 145 ohm resistor onto its head
+metal (160.8 ohm for a gate contact with its mcon, strap and via), and every gate finger draws an equal share of
+the current.
 
 .. list-table:: Per side at tt, in ohm
    :header-rows: 1
@@ -812,23 +981,18 @@ for a gate contact with its mcon, strap and via), and every gate finger draws an
    * - Item
      - Hand count
      - Solve
-     - Magic
    * - RE half, with head, tap and wiring
      - 19.4
      - 19.6 to 19.9
-     - 24.9
    * - RE head (poly and 140 contacts)
      - 2.4
      - 2.5
-     - 7.4 to 8.2
    * - Termination, with heads and wiring
      - 48.6
      - 48.7
-     - 70.8
    * - Gate, 34 fingers
      - 27
      - 36.9 to 38.6
-     - 49.1 to 50.8
 
 The solve agrees with the hand count for the heads and the termination, and the whole RE stripe reads 36.5 ohm
 from head to head, of which the contacts are 2.6 ohm. The gate reads more than the hand count because its
@@ -838,8 +1002,8 @@ extraction, ``signoff sim`` of the gm bench gives 10.66 mS at tt and 9.64 mS at 
 kit's ff_hot sheet and contact values), 0.72 and 0.47 dB under the sign-off figures. The conversion gain of the
 sign-off is therefore about 0.7 dB high at tt and 0.5 dB high at ff_hot against the drawn resistances, more than
 the 0.4 to 0.5 dB of the heads alone, and the conversion gain row keeps about 6.4 dB at ff_hot with 1.62 V.
-Magic's gate, source and termination nets cost 2.1 dB of gm at tt, 0.7 dB more than its own resistances lumped
-in the same way, and that part of its network was not traced. The sign-off keeps capacitance-only extraction.
+Magic's own resistance extraction reads rf_gm lower still, for reasons given in "Resistance extraction" above,
+and the sign-off keeps capacitance-only extraction.
 
 Schematic against extracted
 ===========================

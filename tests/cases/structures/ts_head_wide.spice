@@ -1,0 +1,3 @@
+.subckt ts_head_wide a b
+XR a b sky130_fd_pr__res_generic_po w=24 l=2
+.ends ts_head_wide
