@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import io
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,7 +20,6 @@ if str(ROOT) not in sys.path:
 from measure.compression import p1db  # noqa: E402
 from measure.flatness import flat_range  # noqa: E402
 from measure.intercept import two_tone_sweep  # noqa: E402
-from measure.post_lo_margin import gain_db  # noqa: E402
 from measure.post_p1db import read_levels  # noqa: E402
 from measure.signals import (  # noqa: E402
     IF_HZ, MAX_RAW_STEP, RF_HZ, SUM_HZ, TWO_TONE_FUNDAMENTALS_HZ, TWO_TONE_IM3_HZ,
@@ -30,8 +30,10 @@ from measure.waveform import MeasureError, read_wrdata  # noqa: E402
 
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 DRAWN_CELLS = ("rf_gm", "lo_quad")
+FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S*)\s*$")
 LO_TOLERANCE_DB = 0.5
 LO_RUN = re.compile(r"^(?P<corner>[a-z_]+?)_plo_dbm_(?P<level>-?\d+(\.\d+)?)$")
+RUN_LOGS = ("run.log", "post.log")
 SPECTRUM_TOP_HZ = 8e9
 
 
@@ -52,6 +54,35 @@ def view(folder):
     raise MeasureError(f"{path}: only part of the core is extracted")
 
 
+def figures(folder, names):
+    """The named figures that one run printed, from the log of its deck or command and of its post script."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run")
+    printed = {}
+    for log in RUN_LOGS:
+        path = folder / log
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    printed[match["name"]] = match["value"]
+    if not printed:
+        raise MeasureError(f"{folder}: the run printed no figure")
+
+    values = {}
+    for name in names:
+        if name not in printed:
+            raise MeasureError(f"{folder}: the run printed no {name}")
+        try:
+            values[name] = float(printed[name])
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{folder}: {name} = {printed[name]!r} is not a number")
+    return values
+
+
 def common_view(folders):
     views = {view(folder) for folder in folders}
     if len(views) != 1:
@@ -59,8 +90,8 @@ def common_view(folders):
     return views.pop()
 
 
-def lo_runs(folder):
-    """LO sweep folders of one signoff sim run, as {corner: {level: folder}}.
+def lo_runs(folder, corners, levels):
+    """LO sweep folders of one signoff sim run, as {corner: {level: folder}}, one for each corner and level.
 
     signoff names a folder CORNER_plo_dbm_LEVEL and adds _vdd_ or _temp_ for the rows that
     carry their own conditions; those are left out.
@@ -77,9 +108,12 @@ def lo_runs(folder):
         if not settings or float(settings[-1]) != level:
             raise MeasureError(f"{path}: run.sp does not end with plo_dbm = {level:g}")
         runs.setdefault(match["corner"], {})[level] = path
-    if not runs:
-        raise MeasureError(f"{folder}: no LO sweep runs")
-    return runs
+
+    for corner in corners:
+        for level in levels:
+            if level not in runs.get(corner, {}):
+                raise MeasureError(f"{folder}: no run at {corner} with plo_dbm = {level:g}")
+    return {corner: {level: runs[corner][level] for level in levels} for corner in corners}
 
 
 def save(figure, picture):
@@ -121,10 +155,10 @@ def compression_curve(folder):
     return np.array(levels), np.array(gains), point
 
 
-def plot_compression(folder, picture):
-    runs = {corner: Path(folder) / corner for corner in CORNERS if (Path(folder) / corner).is_dir()}
-    if not runs:
-        raise MeasureError(f"{folder}: no p1db run at {corner_list(CORNERS)}")
+def plot_compression(folder, picture, corners):
+    runs = {corner: Path(folder) / corner for corner in corners}
+    for run in runs.values():
+        figures(run, ("ip1db_dbm",))
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     points = {}
@@ -184,16 +218,16 @@ def plot_spectrum(folder, picture, corner="tt"):
 
 def lo_sweep(runs):
     levels = np.array(sorted(runs))
-    gains = np.array([gain_db(runs[level] / "mix.txt") for level in levels])
+    gains = np.array([figures(runs[level], ("gain_db",))["gain_db"] for level in levels])
     return levels, gains
 
 
-def plot_lo_power(folder, picture):
-    runs = lo_runs(folder)
+def plot_lo_power(folder, picture, corners, levels):
+    runs = lo_runs(folder, corners, levels)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     ranges = {}
     lowest = np.inf
-    for corner in (name for name in CORNERS if name in runs):
+    for corner in runs:
         levels, gains = lo_sweep(runs[corner])
         ranges[corner] = flat_range(levels, gains, 0.0, LO_TOLERANCE_DB)
         colour = CORNERS[corner]
@@ -276,17 +310,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("runs", type=Path, help="folder of the datasheet's signoff sim runs")
     parser.add_argument("pictures", type=Path, help="folder for the PNG files")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the p1db and mix runs")
+    parser.add_argument("--lo-dbm", required=True, help="LO levels of the mix runs, as in --lo-dbm=-6,0,6")
     arguments = parser.parse_args(argv)
     runs = arguments.runs
     pictures = arguments.pictures
+    corners = arguments.corners.split(",")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"no colour for the corners {', '.join(unknown)}")
+    try:
+        levels = [float(level) for level in arguments.lo_dbm.split(",")]
+    except ValueError:
+        parser.error(f"--lo-dbm {arguments.lo_dbm!r} is not a list of levels")
 
     try:
-        picture, points = plot_compression(runs / "p1db" / "spec" / "p1db", pictures / "gain_compression.png")
+        picture, points = plot_compression(runs / "p1db" / "spec" / "p1db", pictures / "gain_compression.png",
+                                         corners)
         print(f"plot: {picture}")
         for corner, point in points.items():
             print(f"  input P1dB at {corner}: {point:.2f} dBm")
 
-        picture, sweeps, ranges = plot_lo_power(runs / "lo_power" / "spec" / "mix", pictures / "gain_lo_power.png")
+        picture, sweeps, ranges = plot_lo_power(runs / "lo_power" / "spec" / "mix", pictures / "gain_lo_power.png",
+                                                corners, levels)
         print(f"plot: {picture}")
         for corner, edges in ranges.items():
             print(f"  gain within {LO_TOLERANCE_DB} dB of 0 dBm at {corner}: {describe_range(*edges)}")
@@ -299,6 +345,8 @@ def main(argv=None):
 
         transistor_folder = runs / "two_tone" / "spec" / "two_tone" / "tt"
         model_folder = runs / "model" / "spec" / "model" / "tt"
+        for folder in (transistor_folder, model_folder):
+            figures(folder, ("iip3_dbm",))
         picture, intercepts = plot_two_tone(
             two_tone_runs(model_folder / "model_two_tone"), two_tone_runs(transistor_folder), pictures / "two_tone.png",
             common_view([transistor_folder, model_folder]), "two_tone and model benches, tt")

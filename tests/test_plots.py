@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -81,3 +82,45 @@ def test_view_is_read_from_the_simulated_cells(tmp_path, cells, expected):
             plots.view(tmp_path)
     else:
         assert plots.view(tmp_path) == expected
+
+
+def write_lo_sweep(folder, gains):
+    """Mix runs at tt as signoff lays them out, each with the gain that its post script printed."""
+    for level, gain in gains.items():
+        run = folder / f"tt_plo_dbm_{level:.1f}"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(f"* mix\n.param plo_dbm = 0\n.param plo_dbm = {level:g}\n")
+        (run / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+        (run / "post.log").write_text(f"gain_db = {gain:.3f}\nsum_rejection_db = 40.068\n")
+        (run / "cells.spice").write_text("* rf_gm, extracted by Magic\n* lo_quad, extracted by Magic\n")
+
+
+LO_GAINS = {-24.0: -29.811, -12.0: 9.6, 0.0: 9.704}
+
+
+def test_lo_sweep_plots_a_missed_row_as_data(tmp_path):
+    write_lo_sweep(tmp_path, LO_GAINS)
+    picture = tmp_path / "gain_lo_power.png"
+
+    written, runs, ranges = plots.plot_lo_power(tmp_path, picture, ["tt"], sorted(LO_GAINS))
+
+    assert written == picture
+    assert sorted(runs["tt"]) == sorted(LO_GAINS)
+    low, high, low_open, high_open = ranges["tt"]
+    assert -24 < low < -12 and not low_open
+    assert high == 0 and high_open
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder: shutil.rmtree(folder / "tt_plo_dbm_-12.0"), "no run at tt with plo_dbm = -12"),
+    (lambda folder: (folder / "tt_plo_dbm_-12.0" / "post.log").write_text("gain_db = 9.6x\n"), "not a number"),
+    (lambda folder: (folder / "tt_plo_dbm_-12.0" / "post.log").write_text("post_mix: error: missing file\n"),
+     "printed no figure"),
+    (lambda folder: (folder / "tt_plo_dbm_-12.0" / "post.log").write_text("sum_rejection_db = 40.1\n"),
+     "printed no gain_db"),
+])
+def test_lo_sweep_with_a_missing_or_unread_run_is_refused(tmp_path, spoil, message):
+    write_lo_sweep(tmp_path, LO_GAINS)
+    spoil(tmp_path)
+    with pytest.raises(MeasureError, match=message):
+        plots.plot_lo_power(tmp_path, tmp_path / "gain_lo_power.png", ["tt"], sorted(LO_GAINS))

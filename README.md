@@ -77,7 +77,7 @@ Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff 
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. `make heads` solves the poly heads and gate of the drawn rf_gm with `layout/heads.py`. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
+`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the two cells and redraws `doc/layout.png`. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. Rows missed inside the LO sweep, as the gain rows at its lowest levels, do not stop it, while a run that is missing or did not print a figure that a plot needs makes `doc/plots.py` fail. `make heads` solves the poly heads and gate of the drawn rf_gm with `layout/heads.py`. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
 
 ## Layout of the repository
 
