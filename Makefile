@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout heads structures model test signoff check mix two-tone crossings datasheet clean
+.PHONY: all setup gmid layout structures rc model test signoff check mix two-tone crossings datasheet clean
 
 all: gmid
 
@@ -27,15 +27,24 @@ layout: setup
 	@for cell in $(LAYOUT_CELLS); do python3 layout/$$cell.py || exit 1; done
 	python3 layout/plot.py
 
-# the poly heads and gates of the drawn rf_gm by a sheet solve, outside CI
-heads: setup layout
-	python3 layout/heads.py
-
 # small test cells read against a hand count of their resistance, outside CI
 structures: setup
 	python3 layout/structures.py
 	signoff extract layout/structures.toml
 	python3 layout/structures.py --table build/extracted
+
+# GAIN WITH RESISTANCE
+# the mix bench at tt, ff_hot and ff_hot with 1.62 V on a copy of the configuration whose drawn
+# cells keep Magic's resistance, beside the capacitance-only view that signs off; outside CI
+RC := build/rc
+
+rc: setup layout
+	mkdir -p $(RC)
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/mixer.toml > $(RC)/mixer.toml
+	signoff sim -j 4 signoff/mixer.toml mix --corner tt,ff_hot --out $(RC)/c || [ $$? -eq 1 ]
+	signoff sim -j 4 $(RC)/mixer.toml mix --corner tt,ff_hot --out $(RC)/rc || [ $$? -eq 1 ]
+	python3 -m measure.views $(RC)/c/spec/values.csv $(RC)/rc/spec/values.csv > $(RC)/summary.txt; \
+	  status=$$?; cat $(RC)/summary.txt; exit $$status
 
 # BEHAVIOURAL MODEL
 model: build/model/folded_mixer.osdi

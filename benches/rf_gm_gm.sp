@@ -20,9 +20,9 @@ xdut vdd 0 g_p g_n src_p src_n out_p out_n rf_gm
 
 * P-WELL JUNCTIONS
 * Magic extracts no diode for the isolated p-wells, so each source carries its junction here.
-* Two wells of 12.34 x 9.52 um a side, 235 um2 and 87 um of edge, by the kit's pw2dn diode at 1.3 V reverse bias
-cpw_p src_p vdd 84f
-cpw_n src_n vdd 84f
+* two wells of 18.2 x 9.12 um a side, as on the top level
+cpw_p src_p vdd 118f
+cpw_n src_n vdd 118f
 
 * QUAD SOURCE IMPEDANCE
 * 1/gm of the conducting switch on each side, returned to a level near the quad sources

@@ -1,7 +1,4 @@
-from primitives import (
-    HIGH_PO_PITCH, HIGH_PO_W, Drawing, finger_row, high_po_across, high_po_row, mim, strap_ring_side,
-    tap_ring,
-)
+from primitives import Drawing, HIGH_PO_W, finger_row, high_po_across, high_po_row, mim, strap_ring_side, tap_ring
 
 # SIZES
 GM_L = 0.18
@@ -28,7 +25,6 @@ def rf_gm():
     # PAIR
     # A B B A, one isolated p-well for each quarter, so both sources see the same well junction
     quarters = []
-    x = 0.0
     for side in "pnnp":
         gates = [None] + [f"g_{side}"] * GM_QUARTER + [None]
         regions = [f"src_{side}"] + [f"src_{side}" if r % 2 == 0 else f"d_{side}" for r in range(GM_QUARTER + 1)] + [f"src_{side}"]
@@ -56,20 +52,16 @@ def rf_gm():
         holes.append((x0 - margin, x1 + margin))
 
         # GATE RAILS
-        # each bar contact drops to its rail, and the two rails meet at both ends of the row
+        # each bar contact drops to its rail
         for (cx, cy), level in [(point, "bottom") for point in contacts[0]] + [(point, "top") for point in contacts[1]]:
             r0, r1 = rail[level]
-            if level == "bottom":
-                d.box("m1", cx - 0.13, r0, cx + 0.13, cy + 0.15)
-                d.cuts("via1", cx - 0.075, r0 + 0.085, cx + 0.075, r1 - 0.085, 0.15, 0.17)
-            else:
-                d.box("m1", cx - 0.13, cy - 0.15, cx + 0.13, r1)
-                d.cuts("via1", cx - 0.075, r0 + 0.085, cx + 0.075, r1 - 0.085, 0.15, 0.17)
+            d.box("m1", cx - 0.13, min(r0, cy - 0.15), cx + 0.13, max(r1, cy + 0.15))
+            d.cuts("via1", cx - 0.075, r0 + 0.085, cx + 0.075, r1 - 0.085, 0.15, 0.17)
         rail_x = (x0 - RING_GAP - RING_W, x1 + RING_GAP + RING_W)
         for r0, r1 in rail.values():
             d.box("m2", rail_x[0], r0, rail_x[1], r1)
 
-        # the rails also meet over every source strap, where metal 2 adds only gate to source capacitance
+        # the rails meet at both ends and over every source strap, where metal 2 adds only gate to source capacitance
         joins = [rail_x[0] + 0.25, rail_x[1] - 0.25] + [cx for cx, net in zip(centres[1:-1], regions[1:-1]) if net.startswith("src")]
         for jx in joins:
             d.box("m2", jx - 0.25, rail["bottom"][0], jx + 0.25, rail["top"][1])
@@ -121,22 +113,20 @@ def rf_gm():
     # 2RE is eight res_high_po stripes between the sources, whose kit model holds their heads. Four
     # lie across each A to B boundary, so the signal current leaves a source plate straight into a head.
     re_top = out[1] - 1.2
-    for left, right in ((rows[0], rows[1]), (rows[3], rows[2])):
-        boundary = (left[2] + right[1]) / 2 if left[1] < right[1] else (left[1] + right[2]) / 2
-        x0 = boundary - (2.08 + RE_L / 2)
-        heads = []
-        for k in range(RE_STRIPES):
-            cy = re_top - HIGH_PO_W / 2 - k * (HIGH_PO_W + 1.4)
-            heads.append(high_po_across(d, x0, cy, RE_L))
-        bottom = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4
-        for index, (quarter, outward) in enumerate(((left, -1), (right, 1))):
-            x_in = heads[0][index][2] if index == 0 else heads[0][index][0]
-            x_out = x_in + outward * 6.0
-            riser = (min(x_in, x_out), bottom, max(x_in, x_out), source_plate[1])
+    bottom = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4
+    for left, right in ((rows[0], rows[1]), (rows[2], rows[3])):
+        boundary = (left[2] + right[1]) / 2
+        heads = [high_po_across(d, boundary - 2.08 - RE_L / 2, re_top - HIGH_PO_W / 2 - k * (HIGH_PO_W + 1.4), RE_L)
+                 for k in range(RE_STRIPES)]
+
+        # each column of heads rises in a 6 um riser away from the boundary, onto its source plate
+        for index, outward in ((0, -1), (1, 1)):
             for head in heads:
                 d.stack(*head[index], "m1", "m2")
-            d.stack(riser[0], bottom, riser[2], source_plate[0], "m2", "m3")
-            d.box("m3", riser[0], riser[1], riser[2], riser[3])
+            x_in = heads[0][index][2 if index == 0 else 0]
+            x0, x1 = sorted((x_in, x_in + outward * 6.0))
+            d.stack(x0, bottom, x1, source_plate[0], "m2", "m3")
+            d.box("m3", x0, bottom, x1, source_plate[1])
 
     # SOURCE NETS
     # the two B plates meet on the axis, and a metal 4 line joins the two A plates over the row
@@ -211,7 +201,7 @@ def rf_gm():
 
     # GATE PINS
     # both gate lines drop to the cell's lower edge, where rf_input meets them
-    pin_y = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4 - 1.5
+    pin_y = bottom - 1.5
     for side, level in (("p", "bottom"), ("n", "top")):
         gx = gate_drop[side]
         d.box("m3", gx - 0.5, pin_y, gx + 0.5, rail[level][1])
