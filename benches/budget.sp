@@ -21,8 +21,8 @@ xif vdd 0 qd_p qd_n ifs_p ifs_n if_p if_n if_buffer
 elob lob 0 v_lob 0 1
 vhigh lg_p lob 0.35
 vlow lg_n lob -0.35
-cw_gm_p gm_p 0 128f
-cw_gm_n gm_n 0 128f
+cw_gm_p gm_p 0 156f
+cw_gm_n gm_n 0 156f
 cw_qs_p qs_p 0 25f
 cw_qs_n qs_n 0 25f
 cw_qd_p qd_p 0 15f

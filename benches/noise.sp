@@ -62,8 +62,8 @@ iinj qd_n qd_p dc 0 ac 1
 xif vdd 0 qd_p qd_n ifs_p ifs_n if_p if_n if_buffer
 
 * WIRE LOADS
-Cw_gm_p gm_p 0 128f
-Cw_gm_n gm_n 0 128f
+Cw_gm_p gm_p 0 156f
+Cw_gm_n gm_n 0 156f
 Cw_qs_p qs_p 0 25f
 Cw_qs_n qs_n 0 25f
 Cw_qs_if_p qs_if_p 0 25f

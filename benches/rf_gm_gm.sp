@@ -20,9 +20,9 @@ xdut vdd 0 g_p g_n src_p src_n out_p out_n rf_gm
 
 * P-WELL JUNCTIONS
 * Magic extracts no diode for the isolated p-wells, so each source carries its junction here.
-* two wells of 18.2 x 9.12 um a side, as on the top level
-cpw_p src_p vdd 118f
-cpw_n src_n vdd 118f
+* two wells of 22.62 x 9.12 um a side, as on the top level
+cpw_p src_p vdd 146f
+cpw_n src_n vdd 146f
 
 * QUAD SOURCE IMPEDANCE
 * 1/gm of the conducting switch on each side, returned to a level near the quad sources

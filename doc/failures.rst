@@ -170,3 +170,24 @@ The first size of the rf_input termination, three res_high_po_5p73 stripes a sid
   read the kit's continuous model, which gives a 5.73 um stripe 58.8 ohm of heads and 56.7 ohm per um over
   l + 0.25 um.
 - Fix: l = 1.36 um, 49.9 ohm a side at tt, 55.5 at ss_cold and 44.0 at ff_hot.
+
+RF pair in the model's narrow-width bin
+=======================================
+
+The first redraw of rf_gm split each side into 68 fingers of 3 um, so that a gate fed from both ends would
+read about 3 ohm. Its gm bench gave 10.85 mS at tt on the schematic, 0.8 dB under the 11.81 mS of the same
+width in 6 um fingers.
+
+- Cause: the kit's nfet_01v8 is binned by finger width, and a 3 um finger falls in a bin with a higher
+  threshold at L = 0.18. The gm/ID tables were generated at 6 um fingers. 51 fingers of 4 um gave 11.60 mS.
+- Fix: 40 fingers of 5.1 um (11.89 mS on the schematic), fed from both ends.
+
+Drain quarters of the redrawn rf_gm left apart
+==============================================
+
+The first build of the redrawn rf_gm failed LVS: each of the four quarters' drains was a net of its own.
+
+- Cause: each quarter's drain plate rises into its own RT leg and CC plate, and nothing joined the two A
+  quarters or the two B quarters, where the first drawing had run both drain buses across the whole row.
+- Fix: the two B sheets meet on the axis in metal 3, and a metal 4 line over the drain plates joins the two
+  A sheets. The rf_gm layout fault leaves out one of that line's via arrays.

@@ -22,10 +22,10 @@ Cw_lob v_lob vss 20f
 * ISOLATED P-WELL JUNCTIONS
 * The kit's well diode stalls the transient step in ngspice, so the p-well to deep n-well junctions
 * are fixed capacitors here. Extraction gives none, so these stay beside the drawn rf_gm.
-* RF pair sources: two wells of 18.2 x 9.12 um a side, 332 um2 and 109 um of edge, at the
+* RF pair sources: two wells of 22.62 x 9.12 um a side, 413 um2 and 127 um of edge, at the
 * 0.33 fF/um2 and 0.074 fF/um that gave the first drawn pair its 84 fF at 1.3 V reverse bias
-Cpw_gm_p gm_p vss 118f
-Cpw_gm_n gm_n vss 118f
+Cpw_gm_p gm_p vss 146f
+Cpw_gm_n gm_n vss 146f
 * follower sources: the if_buffer estimate, wiring included, about 0.33 fF/um2 of p-well
 Cw_ifs_p ifs_p vss 102f
 Cw_ifs_n ifs_n vss 102f

@@ -4,9 +4,9 @@ from primitives import Drawing, HIGH_PO_W, finger_row, high_po_across, high_po_r
 GM_L = 0.18
 GM_FINGER = 5.1
 GM_QUARTER = 20  # fingers in each of the four quarters
-SOURCE_W = 0.64  # two contact columns, since each source contact adds to RE
-RE_L = 3.03
-RE_STRIPES = 4  # a block; more stripes in parallel put more head contacts in parallel
+SOURCE_W = 0.98  # three contact columns, since each source contact adds to RE
+RE_L = 5.19
+RE_STRIPES = 6  # a block; more stripes put more heads in parallel, which Magic counts twice
 RT_L = 7.2
 CC_AREA = 998.56  # 2 pF a plate, as a 31.6 um square
 
@@ -74,7 +74,7 @@ def rf_gm():
         # SOURCE AND DRAIN STRAPS
         for cx, net in zip(centres, regions):
             if net.startswith("src"):
-                d.box("m1", cx - 0.25, source_plate[0] + 0.1, cx + 0.25, finger - 0.04)
+                d.box("m1", cx - SOURCE_W / 2 + 0.05, source_plate[0] + 0.1, cx + SOURCE_W / 2 - 0.05, finger - 0.04)
                 d.cuts("via1", cx - 0.075, source_plate[0] + 0.185, cx + 0.075, source_plate[1] - 0.085, 0.15, 0.17)
 
                 # the strap crosses the p-well ring, which ties the body to the source
@@ -110,7 +110,7 @@ def rf_gm():
         strap_ring_side(d, x, dn[1] + 0.1, x + RING_W, dn[3] - 0.1)
 
     # DEGENERATION
-    # 2RE is eight res_high_po stripes between the sources, whose kit model holds their heads. Four
+    # 2RE is twelve res_high_po stripes between the sources, whose kit model holds their heads. Six
     # lie across each A to B boundary, so the signal current leaves a source plate straight into a head.
     re_top = out[1] - 1.2
     bottom = re_top - RE_STRIPES * HIGH_PO_W - (RE_STRIPES - 1) * 1.4

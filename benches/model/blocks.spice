@@ -10,8 +10,8 @@ xlo vdd vss lo_p lo_n v_lob lg_p lg_n lo_buffer
 xif vdd vss qd_p qd_n ifs_p ifs_n if_p if_n if_buffer
 
 * JUNCTION ESTIMATES
-Cpw_gm_p gm_p vss 118f
-Cpw_gm_n gm_n vss 118f
+Cpw_gm_p gm_p vss 146f
+Cpw_gm_n gm_n vss 146f
 Cw_ifs_p ifs_p vss 102f
 Cw_ifs_n ifs_n vss 102f
 .ends mixer_blocks
