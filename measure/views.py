@@ -59,9 +59,9 @@ def main(argv=None):
         table, within = compare(read_values(arguments.capacitance), read_values(arguments.resistance), arguments.limit)
     except ViewError as error:
         sys.exit(f"views: {error}")
-    print(f"{'case':<45} {'C (dB)':>8} {'RC (dB)':>8} {'RC - C':>8}")
+    print(f"{'case':<56} {'C (dB)':>8} {'RC (dB)':>8} {'RC - C':>8}")
     for (row, where), c, rc, difference in table:
-        print(f"{row + ' at ' + where:<45} {c:8.3f} {rc:8.3f} {difference:8.3f}")
+        print(f"{row + ' at ' + where:<56} {c:8.3f} {rc:8.3f} {difference:8.3f}")
     floor = table[-1][2] >= arguments.floor
     print(f"views {'within' if within else 'apart by more than'} {arguments.limit} dB; "
           f"last case {'at least' if floor else 'under'} {arguments.floor} dB with resistance")
