@@ -83,18 +83,18 @@ two-tone: setup layout
 
 # DATASHEET
 # about 30 minutes on 2 cores; signoff also runs the mix rows' own vdd and temp cases at each LO level
-# the sweep's exit 1 is let through, since gain rows miss at the lowest LO levels; plots.py then fails
-# on a run that is missing or did not print the figures it plots
+# Each run's exit 1 is let through: gain rows miss at the lowest LO levels, and a row of one corner is
+# judged at all three. plots.py then fails on a run that is missing or did not print the figures it plots.
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 LO_DBM := -24,-20,-16,-12,-9,-6,-3,0,3,6
 
 datasheet: setup layout model
-	signoff sim -j 2 signoff/mixer.toml p1db --corner $(DATASHEET_CORNERS) --out $(DATASHEET)/p1db
+	signoff sim -j 2 signoff/mixer.toml p1db --corner $(DATASHEET_CORNERS) --out $(DATASHEET)/p1db || [ $$? -eq 1 ]
 	signoff sim -j 2 signoff/mixer.toml mix --corner $(DATASHEET_CORNERS) --at plo_dbm=$(LO_DBM) --out $(DATASHEET)/lo_power \
 	  || [ $$? -eq 1 ]
-	signoff sim signoff/mixer.toml model --corner tt --out $(DATASHEET)/model
-	signoff sim signoff/mixer.toml two_tone --corner tt --out $(DATASHEET)/two_tone
+	signoff sim signoff/mixer.toml model --corner tt --out $(DATASHEET)/model || [ $$? -eq 1 ]
+	signoff sim signoff/mixer.toml two_tone --corner tt --out $(DATASHEET)/two_tone || [ $$? -eq 1 ]
 	python3 doc/plots.py $(DATASHEET) doc --corners $(DATASHEET_CORNERS) --lo-dbm=$(LO_DBM)
 
 clean:

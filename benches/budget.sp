@@ -45,8 +45,8 @@ let gm_rf = @m.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm_sw = @m.xquad.xm3.msky130_fd_pr__nfet_01v8[gm]
 let rt = (v(vdd) - v(xgm.d_p))/@m.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
 let rc = (v(vdd) - v(qd_p))/(@m.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xquad.xm5.msky130_fd_pr__nfet_01v8[id])
-* RE is the drawn half of 2RE (res_generic_po 4/1.61), not read from the operating point
-let re = 20
+* RE is half of the drawn 2RE, twelve res_high_po stripes of 367 ohm at tt, not read from the operating point
+let re = 15.3
 let estimate = (2/pi)*rc/(1/gm_rf + re)*rt/(rt + 1/gm_sw)
 let gm_rf_ms = 1000*gm_rf
 let gm_sw_ms = 1000*gm_sw

@@ -70,7 +70,7 @@ therefore among the first planned values that simulation will replace.
      - RT = 240 ohm
    * - Degeneration
      - RE = 70 ohm
-     - 2RE = 40 ohm between the sources
+     - 2RE = 30.6 ohm between the sources
    * - Coupling capacitor
      - CCC = 3 pF
      - CC = 4 pF
@@ -120,9 +120,9 @@ beside it is from ``signoff sim signoff/mixer.toml mix --schematic`` at the same
      - ss_cold
      - ff_hot
    * - gm of the RF pair, 1/gm (ohm)
-     - 29.9
-     - 26.9
-     - 33.5
+     - 29.6
+     - 26.7
+     - 33.1
    * - gm_sw of a conducting switch, 1/gm_sw (ohm)
      - 128
      - 113
@@ -132,33 +132,34 @@ beside it is from ``signoff sim signoff/mixer.toml mix --schematic`` at the same
      - 266, 600
      - 212, 479
    * - Perfect-switch estimate (dB)
-     - 13.1
-     - 15.1
-     - 10.8
+     - 14.0
+     - 16.1
+     - 11.6
    * - Current split into the quad at 1.9 GHz, simulated (resistive)
-     - 0.60 (0.65)
-     - 0.61 (0.70)
-     - 0.58 (0.61)
+     - 0.54 (0.65)
+     - 0.54 (0.70)
+     - 0.54 (0.61)
    * - Input coupling and termination (dB)
-     - -0.9
      - -0.7
-     - -1.2
+     - -0.5
+     - -1.0
    * - First IF pole at 50 MHz (dB)
      - -0.7
      - -0.9
-     - -0.4
+     - -0.5
    * - Followers into 2 kohm (dB)
      - -1.1
      - -1.0
      - -1.3
    * - Conversion gain, transient (dB)
-     - 10.4
-     - 12.1
-     - 8.0
+     - 10.6
+     - 12.2
+     - 8.4
 
-RE is the drawn body, 15.3 ohm a half (see "Resistor heads" below). The capacitive part of the split costs 0.8 dB
-at tt, and summing the listed losses gives 9.6 dB against 10.4 dB from the transient, because during the LO
-crossings both switches of a pair conduct and the quad's source impedance is lower than that of one switch.
+RE is half the drawn 2RE, 15.3 ohm, whose heads the res_high_po model holds. The capacitive part of the split
+costs 1.6 dB at tt, and summing the listed losses gives 9.9 dB against 10.6 dB from the transient, because during
+the LO crossings both switches of a pair conduct and the quad's source impedance is lower than that of one
+switch. Until this run the bench took RE as 20 ohm, the first cut's value, which read the split as 0.60.
 
 Operating point
 ===============
@@ -194,8 +195,8 @@ Node voltages with the LO running and RF idle, averaged or taken as extremes ove
      - 1.57, 0.88 (1.28)
      - 1.49, 0.76 (1.27)
    * - Quad source, highest and lowest over the LO cycle
-     - 0.66, 0.57 (0.75)
-     - 0.61, 0.50 (0.60)
+     - 0.66, 0.58 (0.75)
+     - 0.61, 0.51 (0.60)
      - 0.72, 0.65 (0.85)
    * - Quad drain
      - 1.47 (1.48)
@@ -294,8 +295,9 @@ Corners and crossings
 =====================
 
 ``make crossings`` runs mix, lo_margin, startup, lo_drive and lo_loop at eight crossings of the specification's
-ranges, with rf_gm and lo_quad extracted, and mix once more on the schematic
-(``signoff/crossings/run.sh build/crossings 4``, 9 minutes on 8 cores). Its last run, on the final circuit, gave:
+ranges, with rf_input, rf_gm and lo_quad extracted capacitance-only, and mix once more on the schematic
+(``signoff/crossings/run.sh build/crossings 4``, about 10 minutes on 8 cores). Its last run, on the redrawn rf_gm,
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -310,72 +312,73 @@ ranges, with rf_gm and lo_quad extracted, and mix once more on the schematic
      - settling (ns)
      - loop margin (deg)
    * - ff, low, 85 C, 1.62 V
-     - 6.89
-     - 7.57
+     - 7.10
+     - 8.00
      - 0.281
-     - 0.007
+     - 0.009
      - 1.549
-     - 158
+     - 159
      - 92.1
    * - ss, high, 85 C, 1.62 V
-     - 9.58
-     - 10.37
+     - 9.62
+     - 10.55
      - 0.381
-     - 0.003
+     - 0.008
      - 1.592
-     - 238
-     - 91.6
+     - 240
+     - 91.5
    * - tt, low, 85 C, 1.62 V
-     - 7.41
-     - 8.09
+     - 7.58
+     - 8.44
      - 0.282
-     - 0.010
+     - 0.014
      - 1.581
-     - 159
+     - 161
      - 88.0
    * - ff, low, -40 C, 1.98 V
-     - 9.81
-     - 10.29
+     - 10.07
+     - 10.79
      - 0.270
-     - 0.004
-     - 1.872
-     - 152
+     - 0.005
+     - 1.873
+     - 154
      - 94.7
    * - ss, low, 85 C, 1.62 V
-     - 7.62
-     - 8.29
+     - 7.79
+     - 8.62
      - 0.283
-     - 0.010
+     - 0.014
      - 1.599
-     - 160
+     - 162
      - 90.0
    * - ss, low, -40 C, 1.98 V
-     - 9.48
-     - 10.02
+     - 9.64
+     - 10.37
      - 0.271
-     - 0.006
+     - 0.008
      - 1.931
-     - 157
+     - 158
      - 85.6
    * - ff, high, 85 C, 1.62 V
-     - 8.74
-     - 9.58
+     - 8.77
+     - 9.84
      - 0.377
-     - 0.006
+     - 0.008
      - 1.542
-     - 235
+     - 237
      - 93.5
    * - ff, high, -40 C, 1.98 V
-     - 11.85
-     - 12.47
+     - 11.89
+     - 12.72
      - 0.360
-     - 0.003
-     - 1.910
-     - 229
+     - 0.004
+     - 1.911
+     - 231
      - 95.3
 
 No crossing misses a locked row or a row of the project's own. The stretch gain row (9 dB, typical only) is
-printed as missed at four crossings (three of them on the schematic too), where it does not apply. The LO gate swing stays between 0.61 and 0.79 V peak
+printed as missed at four crossings (three of them on the schematic too), where it does not apply. The LO gate
+swing stays between 0.61 and 0.79 V peak
 to peak, the 20 to 80 percent edges under 47 ps and the duty error under 1.2 percent (lo_drive). lo_drive's own
 quad_vmax_v reads 1.98 V at the 1.98 V crossings, because its stand-alone quad has no current and its drains sit
 at vdd against the bulk.
@@ -416,38 +419,46 @@ at -11 dBm, the project's P1dB target, at every corner.
      - ss_cold
      - ff_hot
    * - P1dB, extracted (dBm)
-     - -10.08
-     - -10.95
-     - -8.92
+     - -10.91
+     - -11.94
+     - -9.97
    * - P1dB, schematic (dBm)
-     - -10.38
-     - -11.37
-     - -9.18
+     - -11.55
+     - -12.53
+     - -10.46
    * - Least quad Vds at the last level under 1 dB, extracted (V)
-     - 0.52
-     - 0.31
-     - 0.70
+     - 0.48
+     - 0.35
+     - 0.73
    * - Quad sink fall, extracted (percent)
-     - 1.54
-     - 1.87
-     - 2.92
+     - 1.73
+     - 1.57
+     - 2.57
    * - Follower sink fall, extracted (percent)
-     - 0.44
-     - 3.32
-     - 0.56
+     - 0.50
+     - 2.62
+     - 0.48
    * - Quad sink fall at -11 dBm, extracted (percent)
-     - 1.54
-     - 1.87
-     - 2.31
+     - 1.73
+     - 2.13
+     - 2.57
 
-The last level under 1 dB is -11 dBm at all three corners, so both readings agree there except at ff_hot, where
-it is -9 dBm.
+The figures are from the signoff run and, for the schematic, from ``signoff sim ... --schematic``. The last level
+under 1 dB is -11 dBm at tt and ff_hot, so both readings agree there, and -13 dBm at ss_cold. P1dB sits about
+0.8 dB lower than on the first drawn core (-10.08, -10.95 and -8.92 dBm) with the gain nearly unchanged. The
+termination is now simulated at its 50 ohm, where the generic-poly termination was simulated at its 38.5 ohm body,
+so the same available power now puts more voltage on the pins (about 1 dB by hand, from the input impedance
+against the 100 ohm source). Referred to the pin voltage, compression is nearly unchanged, as the gain is.
 
 Noise
 =====
 
-The noise bench gives 17.00, 16.37 and 17.83 dB at tt, ss_cold and ff_hot on the extracted core, against the
-16 dB stretch row. We split its figure by device with the kit's per-device output of ``.noise`` on the bench's own
+The noise bench gives 15.99, 15.40 and 16.87 dB at tt, ss_cold and ff_hot on the extracted core with rf_input
+drawn and rf_gm redrawn (signoff run), against the 16 dB stretch row, so the row is met at tt and ss_cold and
+missed at ff_hot. The first drawn core gave 17.00, 16.37 and 17.83 dB. We put the 1 dB down to the
+termination's full 50 ohm, which matches the source better, and the redrawn pair. The two were not run apart. The
+split below was made on that first drawn core and was not rerun. We split the first drawn core's figure by device
+with the kit's per-device output of ``.noise`` on the bench's own
 circuit (quad held, 1.9 GHz on the RF side, 50 MHz on the IF side, both quad states averaged). This split is a
 study run outside the sign-off, and its sums equal the bench's figure at every corner. The shares below are of
 the noise factor, and the source's own part (the image and harmonic bands, 2.47) counts as noise in the SSB
@@ -513,7 +524,8 @@ figure.
      - 16.37
      - 17.83
 
-The source, the two drawn cells and the termination alone give 15.55, 14.80 and 16.38 dB. The schematic blocks
+On the first drawn core, the source, the two drawn cells and the termination alone gave 15.55, 14.80 and 16.38 dB.
+The schematic blocks
 cannot bring ff_hot under 16 dB even if they made no noise at all, so the row needs a change in rf_gm or lo_quad
 (or more gain ahead of the quad) at that corner. The cascode of each quad sink adds almost nothing, because the
 mirror device's noise passes it at 1.9 GHz.
@@ -534,12 +546,12 @@ kept.
   figure falls by another 0.12 to 0.15 dB, but the second pole moves up and the sum-product rejection loses
   about 5 dB at every corner (31.4 dB at ff_hot).
 
-.. list-table:: Attempts, extracted core
+.. list-table:: Attempts, first drawn core, extracted
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
-     - Present circuit
+     - First drawn core
      - Degenerated quad sinks
      - Also half Rs
    * - Noise figure, tt / ss_cold / ff_hot (dB)
@@ -722,22 +734,37 @@ of LO.
 The drawn core
 ==============
 
-``layout/core.py`` draws rf_gm (159.2 x 128.4 um) and lo_quad (57.0 x 56.6 um) with gdstk, and
-``layout/plot.py`` draws ``doc/layout.png`` from the GDS.
+Three leaves are drawn with gdstk, one short script a cell on a shared module of drawing primitives
+(``layout/primitives.py``: MOS rows with their contacts and gate bars, tap rings, resistor stripes, MIM plates,
+metal stacks). ``layout/rf_input.py`` draws rf_input (159.2 x 51.2 um), ``layout/rf_gm.py`` rf_gm
+(102.1 x 122.0 um) and ``layout/lo_quad.py`` lo_quad (57.0 x 56.6 um). ``layout/plot.py`` draws
+``doc/layout.png`` from the GDS.
 
-- The RF pair is four interdigitated quarters in A B B A order, each in its own isolated p-well with a dummy
-  finger at each end, in one deep n-well tied to vdd through its n-well ring. Each source strap also touches its
-  p-well tap, so body and source are one net.
-- RT is six res_high_po stripes, dummies at both ends, the legs of the two sides interleaved. The input and
-  coupling capacitors are MIM pairs mirrored about the pair's axis.
-- RE is one 24 um stripe on the pair's axis holding both halves, tapped between them in plain poly.
+- rf_input holds the two 6 pF coupling pairs and the termination, mirrored about the cell's axis. The
+  termination is three res_high_po stripes a side between dummy stripes, the v_rfcm ends joined on the axis.
+- The RF pair is four quarters in A B B A order, 20 fingers of 5.1 um each, every quarter in its own isolated
+  p-well with a dummy finger at each end, in one deep n-well tied to vdd through its n-well ring. Each source strap
+  crosses its p-well tap, so body and source are one net.
+- Every finger is fed from both ends: a poly bar below and above each row, contacted between the fingers onto
+  metal-2 rails that meet at the row's ends and over every source strap. A metal 3 and 4 line over the rails
+  carries each gate to a lower corner of the cell, where rf_input meets it.
+- The sources leave the row downwards onto metal 2 and 3 plates, the drains upwards. Each source region has three
+  contact columns, since a source contact adds to RE.
+- 2RE is twelve res_high_po stripes in two blocks of six, each block lying across an A to B boundary, so that the
+  signal current runs from one quarter's source plate into a head and out of the other head into the next
+  quarter's plate. The kit's model of res_high_po holds the heads.
+- Over each quarter stand its RT leg (dummies beside the outer legs) and its 2 pF CC plate, on one metal 3 sheet
+  that runs down to the quarter's drain plate. Metal 4 joins the two A sheets, the two B sheets meet on the axis.
 - The quad's four switches sit in one cross-coupled common-centroid row, with RC and the tuning capacitors
   mirrored about it.
 
-Both cells are clean in Magic DRC and match in netgen LVS (``signoff run signoff/rf_gm.toml``,
-``signoff run signoff/lo_quad.toml``), and every bench of signoff/mixer.toml simulates their capacitance-only
-extraction. Each cell has one row of its own: rf_gm's transconductance into 130 ohm at 1.9 GHz (at least
-9.4 mS) and lo_quad's 50 MHz output voltage over a 1.9 GHz input current (at least 251 ohm).
+Each cell is clean in Magic and KLayout DRC, matches in netgen LVS, and has one row of its own
+(``signoff run signoff/rf_input.toml``, ``signoff run signoff/rf_gm.toml``, ``signoff run signoff/lo_quad.toml``):
+rf_input's differential input return loss at 1.9 GHz into a 296 fF stand-in for rf_gm's gates (at least 10 dB),
+rf_gm's transconductance into 130 ohm quad source loads over the RF pin voltage at 1.9 GHz (at least 9.4 mS) and
+lo_quad's 50 MHz output voltage over a 1.9 GHz input current (at least 251 ohm). Every bench of
+signoff/mixer.toml simulates the three cells from their capacitance-only extraction. The resistance view is run
+with ``signoff sim`` on copies of the configurations with ``parasitics = "rc"``, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -746,25 +773,30 @@ extraction. Each cell has one row of its own: rf_gm's transconductance into 130 
      - tt
      - ss_cold
      - ff_hot
-   * - rf_gm, gm (mS), schematic / extracted
-     - 11.95 / 11.58
-     - 12.71 / 12.30
-     - 10.64 / 10.35
-   * - lo_quad, transimpedance (ohm), schematic / extracted
-     - 313 / 301
-     - 339 / 327
-     - 281 / 270
+   * - rf_input, return loss (dB), schematic / extracted / with resistance
+     - 13.01 / 12.47 / 12.42
+     - 13.18 / 12.59 / 12.43
+     - 12.19 / 11.77 / 11.87
+   * - rf_gm, gm (mS), schematic / extracted / with resistance
+     - 12.29 / 11.63 / 11.27
+     - 12.85 / 12.20 / 11.81
+     - 11.21 / 10.59 / 10.28
+   * - lo_quad, transimpedance (ohm), schematic / extracted / with resistance
+     - 313 / 301 / 311
+     - 339 / 327 / 336
+     - 281 / 270 / 279
 
 The top level keeps 10 fF for each route between blocks (20 fF on v_lob). Magic gives no junction for an
 isolated p-well, so each RF pair source keeps the p-well to deep n-well junction as a fixed capacitor: the two
-wells of a side hold 235 um2 and 87 um of edge, which the kit's diode gives as 84 fF at 1.3 V of reverse bias.
-The follower p-wells keep the first cut's estimate (102 fF a side with wiring), as if_buffer is not drawn.
+wells of a side hold 413 um2 and 127 um of edge, 146 fF at 1.3 V of reverse bias at the area and edge figures
+that gave the first drawn pair its 84 fF. The follower p-wells keep the first cut's estimate (102 fF a side with
+wiring), as if_buffer is not drawn.
 
 Resistance extraction
 =====================
 
-Magic's resistance extraction (``parasitics = "rc"``) gives rf_gm 8.97 mS at tt against 11.58 mS from the
-capacitance-only view. To find which part of its network is real, ``make structures`` draws eight small test
+Magic's resistance extraction (``parasitics = "rc"``) gave the first drawn rf_gm 8.97 mS at tt against 11.58 mS
+from the capacitance-only view. To find which part of its network is real, ``make structures`` draws eight small test
 cells, extracts each with ``signoff extract`` at ``parasitics = "rc"``, solves Magic's wiring resistors for the
 resistance from each pin to the device terminal that it feeds, and prints that beside a hand count. Every figure
 in this section comes from that command.
@@ -807,7 +839,8 @@ GDS into Magic and writing it back as a layout shows why: Magic merges the two r
 contact region of 23.6 by 0.51 um, while it keeps the 70 cuts of a single row apart, and its resistance
 extraction ties each contact region to the network at a single point, the region's centre. The current of the
 whole head then converges on that point through the li and the poly. The silicon has 140 separate cuts, so the
-hand count stands and Magic's two-row figure is an artifact. The RE and termination heads of rf_gm have two rows.
+hand count stands and Magic's two-row figure is an artifact. The RE and termination heads of the first drawn
+rf_gm had two rows.
 
 Tapped stripe
 -------------
@@ -891,8 +924,8 @@ In both cells Magic puts the device's gate terminal at one point, the middle of 
 channel, on the gate's centre line), and runs the poly to it as a plain strip. One end then reads the feed and
 R/2, and two ends read half of that: a second feed halves Magic's figure, where the channel sees a quarter. Its
 figures agree with this point model within 1 ohm and are high by R/6 = 268 ohm for either feed. The fingers of
-rf_gm are fed from the bottom bar only, so over 34 fingers a side Magic's gate holds about 8 ohm that the
-channel does not see.
+the first drawn rf_gm were fed from the bottom bar only, so over 34 fingers a side Magic's gate held about 8 ohm
+that the channel does not see.
 
 Source diffusion
 ----------------
@@ -927,90 +960,180 @@ What is real
 
 The tap, the one-row heads, the metal wiring and the source regions come out of Magic as counted by hand, within
 2 ohm. Magic is high in two places, both of them items of rf_gm: two-row contact heads, which it merges into one
-region tied at one point, and gate fingers, whose gate terminal it puts at the middle of the finger. Its
-resistance view of rf_gm is therefore pessimistic, and the sign-off keeps capacitance-only extraction with the
-heads and gate counted by hand (see "Resistor heads").
+region tied at one point, and gate fingers, whose gate terminal it puts at the middle of the finger. Both
+make its resistance view of rf_gm pessimistic (see "Resistance of the drawn rf_gm"). The sign-off keeps
+capacitance-only extraction, now that the drawn cells hold no generic-poly head in the signal path.
 
-Resistor heads
-==============
+Resistance of the drawn rf_gm
+=============================
 
-The kit's res_generic_po model holds only the body under the resistor marker. Each head adds the poly between
-marker and contacts (0.56 um) and its contacts (145 ohm each at tt, rcp1 in the kit's typical R and C file), and
-a capacitance-only extraction shows neither. The first drawn rf_gm lost most of its degeneration to this (see
-the design faults). The RE and termination heads are now counted by hand:
+The first drawn rf_gm signed off on a capacitance-only view that left out 2.2 dB of gain. The same layout
+extracted with resistance (``signoff sim`` of the mix bench on a copy of signoff/mixer.toml with
+``parasitics = "rc"``) gave 7.64 dB at tt, 5.42 dB at ff_hot and 5.01 dB at ff_hot with 1.62 V, against 9.70,
+7.31 and 6.89 dB, and rf_gm's own gm bench fell from 11.58 to 8.97 mS at tt. Shorting Magic's wiring resistors
+net by net in a copy of that run's cells netlist (ngspice on the copied deck, tt) gave back:
 
-.. list-table::
+.. list-table:: First drawn rf_gm, gm bench at tt with resistance (mS)
    :header-rows: 1
 
-   * - Per half (ohm)
-     - RE, 24 um wide
-     - termination, 12 um wide
-   * - Body as drawn and simulated
-     - 15.3
-     - 38.5
-   * - Heads, poly and two rows of contacts
-     - 2.4 (one head)
-     - 9.8 (two heads)
-   * - Tap, half of 0.5 um of plain poly
-     - 0.5
+   * - Resistors shorted
+     - gm
+     - Gain back (dB)
+   * - none
+     - 8.99
      - 
-   * - Source contacts, straps and bus
-     - 1.2
-     - 0.3
-   * - Total
-     - 19.4
-     - 48.6
+   * - source nets (RE stripe, tap, source buses)
+     - 10.68
+     - 1.49
+   * - gate nets (with the termination and the coupling capacitors' feed)
+     - 9.77
+     - 0.73
+   * - drain nets
+     - 9.19
+     - 0.20
+   * - all
+     - 11.69
+     - 2.30
 
-The totals are the values that the first cut was designed and simulated with. A schematic run with these
-additions as plain resistors (outside the sign-off, as netgen refuses ideal elements) gives 9.87 dB at tt and
-7.18 dB at the worst crossing, against 10.39 and 7.57 dB for the schematic without them. The figures of the
-sign-off are therefore about 0.4 to 0.5 dB high in gain against a circuit with its heads. The p1db bench was
-not run with the heads; with less gain before the quad clips, P1dB should sit higher, not lower. With that taken off, the conversion gain row keeps 6.9 dB at ff_hot and the worst crossing 6.5 dB.
+Net by net, with "Resistance extraction" for what Magic does with each structure:
+
+- Source. Magic put 7.4 ohm (src_p) and 8.2 ohm (src_n) between the source bus and the RE resistor's terminal,
+  a 4.7 ohm lump from the pin to the pad network and 2.7 ohm from there to the body, where the sheet solve gave
+  2.5 ohm. Most of it is the two-row head, which Magic merges into one contact region tied at one point
+  (2.6 times the hand count in ``make structures``). The tap itself was right (1.0 ohm), and the fingers reached
+  the bus through 1.2 to 1.8 ohm, which is real: diffusion contacts and 12 um of 0.26 um metal-1 strap a region.
+- Gate. The g nets held the termination and the feed from the coupling capacitors. An ohm in series between the
+  capacitors and the termination divides the pin voltage against 50 ohm, 0.17 dB an ohm, so that route, and not the
+  fingers, was most of the 0.73 dB. The fingers, fed from one bar, read R/2 to their middle in Magic (about 29 ohm
+  a side over 34 fingers).
+- Drain. 0.5 um metal-2 drain buses across 78 um and a 1 um metal-3 riser to CC.
+
+The redraw moves the input network into rf_input and changes rf_gm everywhere the signal current flows. rf_input
+draws its termination as res_high_po stripes, whose kit model holds their heads, so its heads are in the
+simulated netlist. Its own row gives 12.47 dB of return loss at tt capacitance-only and 12.42 dB with
+resistance. In rf_gm the RF pair's sources leave each row onto plates next to it, 2RE is res_high_po stripes
+across the A to B boundaries, and every gate finger is fed from both ends. Each step was run with rf_gm's gm
+bench at tt in both views, each against its own capacitance-only run (the p-well estimate and the termination
+moved between the early steps, so only the difference is compared):
+
+.. list-table:: Redraw attempts, gm bench at tt (mS)
+   :header-rows: 1
+
+   * - Attempt
+     - C
+     - RC
+     - RC - C (dB)
+   * - 68 fingers of 3 um fed from both ends, four 2RE stripes, 0.5 um gate lines
+     - 10.29
+     - 9.93
+     - -0.31
+   * - 52 fingers of 3.92 um
+     - 11.18
+     - 10.73
+     - -0.36
+   * - 40 fingers of 5.1 um, eight stripes, 1.2 um gate lines in metal 3 and 4, two source contact columns
+     - 11.49
+     - 11.06
+     - -0.33
+   * - the same, gate rails joined over every source strap
+     - 11.45
+     - 11.02
+     - -0.33
+   * - one source contact column
+     - 11.45
+     - 11.00
+     - -0.35
+   * - twelve stripes
+     - 11.68
+     - 11.27
+     - -0.31
+   * - three source contact columns (drawn)
+     - 11.63
+     - 11.27
+     - -0.27
+   * - four columns
+     - 11.57
+     - 11.20
+     - -0.28
+   * - four columns in two groups at the gate edges
+     - 11.54
+     - 11.22
+     - -0.25
+
+The 3 um fingers fall in the model's next width bin and lost 0.8 dB of gm in both views (see the design faults),
+and the column groups at the gate edges gained 0.02 dB of difference at the cost of 0.07 dB in both views, so
+neither was kept. Shorting groups of Magic's resistors in the drawn cell's network at tt shows where its
+0.26 dB sits (gm 11.29 mS with all resistors, ngspice on the copied deck):
+
+.. list-table:: Drawn rf_gm, gm bench at tt with resistance
+   :header-rows: 1
+
+   * - Resistors shorted
+     - gm (mS)
+     - Gain back (dB)
+   * - those at the RF pair's source terminals (diffusion and contacts, finger by finger)
+     - 11.50
+     - 0.16
+   * - those at the fingers' gate terminals
+     - 11.42
+     - 0.10
+   * - those at the 2RE terminals
+     - 11.36
+     - 0.06
+   * - the other source wiring
+     - 11.33
+     - 0.03
+   * - the other gate wiring
+     - 11.33
+     - 0.03
+   * - drains and outputs
+     - 11.29
+     - 0.01
+
+Two of these are Magic's own. A finger fed from both ends reads half its one-end figure in Magic, where the
+channel sees a quarter ("Gate fingers"), and a res_high_po head is counted on top of the kit model's end
+resistance ("High-resistance poly"). With the 2RE terminal resistors shorted and the fingers' gate resistors
+halved in the same copy, gm is 11.40 mS, 0.18 dB under the capacitance-only 11.63 mS. That is the figure we hold
+rf_gm to. Magic's own view of it costs 0.27 dB on its gm bench at tt, 0.28 at ss_cold and 0.26 at ff_hot, over
+the 0.2 dB that each drawn cell is held to, and it is listed as open.
+
+``make rc`` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V on the mixer with every drawn cell extracted
+both ways and prints them side by side:
+
+.. list-table:: ``make rc``, conversion gain (dB)
+   :header-rows: 1
+
+   * - Case
+     - Capacitance only
+     - With resistance
+     - Difference
+   * - tt
+     - 9.756
+     - 9.629
+     - -0.127
+   * - ff_hot
+     - 7.521
+     - 7.413
+     - -0.108
+   * - ff_hot, 1.62 V
+     - 7.099
+     - 6.979
+     - -0.120
+
+The whole mixer stays within 0.2 dB and keeps 6.98 dB at its worst case, but partly because lo_quad gains with
+resistance. Each cell with resistance alone (the other two capacitance-only, mix bench at tt) gives rf_input
++0.012 dB, rf_gm -0.296 dB and lo_quad +0.149 dB. lo_quad's RC loads are single res_high_po stripes, and its
+view adds their heads a second time and the wiring of each load to RC, which raises the gain. That share was
+not traced further.
 
 The if_buffer output resistors (res_generic_po, 4 by 2 um, 24 ohm) are not drawn yet. Drawn as they stand, each
 head would add about 20 ohm, so they need the same treatment when if_buffer is laid out.
-
-We checked the hand count against a finite-difference solve of the drawn poly (``python3 layout/heads.py``,
-which reads build/gds/rf_gm.gds). The sheet is 48.2 ohm/sq, each contact is a 145 ohm resistor onto its head
-metal (160.8 ohm for a gate contact with its mcon, strap and via), and every gate finger draws an equal share of
-the current.
-
-.. list-table:: Per side at tt, in ohm
-   :header-rows: 1
-
-   * - Item
-     - Hand count
-     - Solve
-   * - RE half, with head, tap and wiring
-     - 19.4
-     - 19.6 to 19.9
-   * - RE head (poly and 140 contacts)
-     - 2.4
-     - 2.5
-   * - Termination, with heads and wiring
-     - 48.6
-     - 48.7
-   * - Gate, 34 fingers
-     - 27
-     - 36.9 to 38.6
-
-The solve agrees with the hand count for the heads and the termination, and the whole RE stripe reads 36.5 ohm
-from head to head, of which the contacts are 2.6 ohm. The gate reads more than the hand count because its
-0.5 um metal-2 bus adds 7 to 9 ohm to the far quarter of the fingers (the wiring rows and the metal-2 bus were
-counted by hand, not solved). With the solved resistances added as plain resistors to the capacitance-only
-extraction, ``signoff sim`` of the gm bench gives 10.66 mS at tt and 9.64 mS at ff_hot (9.80 mS with the
-kit's ff_hot sheet and contact values), 0.72 and 0.47 dB under the sign-off figures. The conversion gain of the
-sign-off is therefore about 0.7 dB high at tt and 0.5 dB high at ff_hot against the drawn resistances, more than
-the 0.4 to 0.5 dB of the heads alone, and the conversion gain row keeps about 6.4 dB at ff_hot with 1.62 V.
-Magic's own resistance extraction reads rf_gm lower still, for reasons given in "Resistance extraction" above,
-and the sign-off keeps capacitance-only extraction.
 
 Schematic against extracted
 ===========================
 
 Each locked and project row at the three corners, from ``signoff run signoff/mixer.toml`` (extracted core) and
-from ``signoff sim signoff/mixer.toml BENCH --corner C --schematic`` for each bench (schematic). Neither holds the
-resistor heads.
+from ``signoff sim signoff/mixer.toml mix p1db offset startup lo_loop lo_margin noise --schematic`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1021,25 +1144,25 @@ resistor heads.
      - ss_cold
      - ff_hot
    * - Conversion gain (dB)
-     - 10.39, 9.70, -0.69
-     - 12.15, 11.50, -0.65
-     - 7.95, 7.31, -0.64
+     - 10.63, 9.76, -0.87
+     - 12.25, 11.45, -0.80
+     - 8.40, 7.52, -0.88
    * - Gain at 1.62 V (ff_hot) and at 85 C (ss_cold) (dB)
-     - 
-     - 10.37, 9.58, -0.79
-     - 7.57, 6.89, -0.68
+     -
+     - 10.55, 9.63, -0.92
+     - 8.00, 7.10, -0.90
    * - Input P1dB (dBm)
-     - -10.38, -10.08, +0.30
-     - -11.37, -10.95, +0.42
-     - -9.18, -8.92, +0.26
+     - -11.55, -10.91, +0.64
+     - -12.53, -11.94, +0.59
+     - -10.46, -9.97, +0.49
    * - Sum-product rejection (dB)
-     - 39.76, 40.07, +0.31
-     - 42.94, 43.17, +0.23
-     - 36.02, 36.40, +0.38
+     - 39.76, 40.05, +0.29
+     - 42.93, 43.17, +0.24
+     - 36.01, 36.37, +0.36
    * - Output offset, mean plus 3 sigma of 30 samples (mV)
-     - 9.8, 12.6, +2.8
-     - 
-     - 
+     - 11.3, 12.7, +1.4
+     -
+     -
    * - Supply current (mA)
      - 10.89, 10.92, +0.03
      - 10.59, 10.62, +0.03
@@ -1049,44 +1172,47 @@ resistor heads.
      - 0.362, 0.362, 0
      - 0.284, 0.284, 0
    * - Drop at 85 C, ss_cold (V)
-     - 
+     -
      - 0.381, 0.381, 0
-     - 
+     -
    * - LO loop phase margin (deg)
      - 89.3, 89.3, 0
      - 86.0, 86.0, 0
      - 93.3, 93.3, 0
    * - Start-up settling (ns)
-     - 188, 197, +9
-     - 225, 234, +9
-     - 151, 158, +7
+     - 189, 198, +9
+     - 226, 236, +10
+     - 151, 159, +8
    * - Quad terminal voltage (V)
-     - 1.717, 1.736, +0.019
+     - 1.718, 1.736, +0.018
      - 1.604, 1.588, -0.016
      - 1.874, 1.896, +0.022
    * - Quad terminal voltage at -40 C (ff_hot), at 1.98 V (ss_cold) (V)
-     - 
-     - 1.932, 1.952, +0.020
-     - 1.848, 1.872, +0.024
+     -
+     - 1.933, 1.952, +0.019
+     - 1.848, 1.873, +0.025
    * - Gain shift at -6 dBm LO (dB)
-     - 0.006, 0.006, 0
-     - 0.005, 0.004, -0.001
+     - 0.006, 0.008, +0.002
+     - 0.005, 0.007, +0.002
      - 0.001, 0.003, +0.002
    * - Quad sink fall (percent)
-     - 2.26, 1.54, -0.72
-     - 1.87, 1.87, 0
-     - 3.24, 2.92, -0.32
+     - 1.98, 1.73, -0.25
+     - 2.12, 1.57, -0.55
+     - 3.64, 2.57, -1.07
    * - Follower sink fall (percent)
-     - 0.49, 0.44, -0.05
-     - 2.44, 3.32, +0.88
-     - 0.46, 0.56, +0.10
+     - 0.43, 0.50, +0.07
+     - 3.23, 2.62, -0.61
+     - 0.54, 0.48, -0.06
    * - SSB noise figure, .noise estimate (dB, stretch)
-     - 16.68, 17.00, +0.32
-     - 16.09, 16.37, +0.28
-     - 17.50, 17.83, +0.33
+     - 15.57, 15.99, +0.42
+     - 15.02, 15.40, +0.38
+     - 16.42, 16.87, +0.45
 
-Extraction costs 0.64 to 0.79 dB of gain, nearly all of it in the capacitance that the drawn cells add at the RT
-and quad source nodes, where it takes a share of the 1.9 GHz current. In rf_gm Magic assigns each diffusion's
-whole area to one device, so the RF drains carry 69 um2 and 485 um of junction against 30 um2 and 214 um in the
-schematic, and the wiring adds about 140 fF on each RT node. The offset grows from 9.8 to 12.6 mV. The specification
-takes the offset on the schematic transistors, and the extracted figure is the stricter of the two.
+Extraction costs 0.80 to 0.92 dB of gain, nearly all of it in the capacitance that the drawn cells add at the RT
+and quad source nodes, where it takes a share of the 1.9 GHz current. The redrawn rf_gm costs more than the first
+drawing did (0.65 to 0.79 dB). Its drains carry 327 and 309 fF of extracted capacitance (d_p, d_n), of which
+about 177 fF is Magic's metal 4 to metal 3 capacitance beside each pair of MIM plates, in parallel with CC. How
+the rest splits between the drain sheets, the metal 4 line over the B sheets and the junctions was not traced. The
+offset grows from 11.3 to 12.7 mV. The specification takes the offset on the schematic transistors, and the
+extracted figure is the stricter of the two. On the schematic P1dB sits at -11.55 dBm at tt, under the project's
+-11 dBm margin row, which is judged on the extracted core as the locked row is.

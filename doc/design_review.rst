@@ -7,8 +7,8 @@ The first cut was then reviewed with reruns of its benches at crossings of the r
 the corners and drew the core were read again by a fresh reviewer given only the specification and the changed
 plan. Each table keeps the faults that a round could show, their fixes, and the run that covers each, with the
 result of that run today. Runs are named by the command that made them, and "signoff run" stands for
-``signoff run signoff/mixer.toml``, whose benches simulate rf_gm and lo_quad from their capacitance-only
-extraction ("extracted").
+``signoff run signoff/mixer.toml``, whose benches simulate the drawn cells (rf_gm and lo_quad, and rf_input since
+the last round) from their capacitance-only extraction ("extracted").
 
 The IP has no logic, so the review had no logic sequences to check, and there is no logic fault.
 
@@ -185,11 +185,12 @@ faults and none fatal, and judged the RF pair, RC, follower and LO buffer change
      - serious
      - A resistance extraction put about 29 ohm between the first rf_gm's sources and each RE body. RE redrawn as one
        tapped 24 um stripe, wide source buses, wide termination; bodies shortened by the hand-counted heads
-     - hand count and a schematic run with the heads (design report, "Resistor heads")
+     - hand count and a schematic run with the heads
      - Gain with heads 9.87 dB at tt, 7.18 dB at the worst crossing (schematic). A sheet solve of the drawn poly
-       (layout/heads.py) confirms the hand count; with the solved heads and gate bus the extracted gm is
+       (its script went with the first drawing) confirmed the hand count; with the solved heads and gate bus the extracted gm is
        10.66 mS at tt and 9.64 mS at ff_hot, 0.72 and 0.47 dB under capacitance only. Magic's resistance
-       extraction reads 2.2 dB under, of which 0.7 dB was not traced (design report, "Resistor heads")
+       extraction reads 2.2 dB under, of which 0.7 dB was not traced. All of this was the first drawn rf_gm;
+       the redraw is R29
    * - N2
      - Start-up depends on the ramp; ss, -40 C, 1.98 V not in a row; the row must name its terminal pairs
      - serious
@@ -261,8 +262,124 @@ faults and none fatal, and judged the RF pair, RC, follower and LO buffer change
      - The p-well area given fits one well a device, so the pair would not be common-centroid
      - minor
      - None needed: each side has two of the four ABBA quarter wells, 117.5 um2 each
-     - layout/core.py, doc/layout.png
+     - layout/rf_gm.py, doc/layout.png
      - Drawn as A B B A
+
+Review of the drawn core and the plan beyond the specification
+==============================================================
+
+The signed-off mixer was read again (its netlists device by device, the mix waveform at fast, hot and 1.62 V,
+the layout picture, the model's equations) together with runs at crossings and LO levels on the extracted core.
+The changed plan (the whole mixer drawn, IIP2 under mismatch, the IQ pair) was then read by one fresh reviewer
+with only the specification beside it, by reading and hand calculation. R17 to R20 come from the first read,
+R21 to R26 from the second, R27 from the phase of the LO sweep once the plan had been fixed, and R28 and R29
+from runs of the signed-off mixer. Rows still open name the step of the plan that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result today
+   * - R17
+     - The generic-poly heads of RE and the termination and the rf_gm gate bus were in neither simulated view,
+       about 0.7 dB of gain at tt and 0.5 dB at ff_hot by a sheet solve, so the worst crossing would sit near
+       6.4 dB on silicon
+     - serious
+     - RE and the termination are res_high_po stripes, whose kit model holds their heads; the gate is fed from
+       both ends of every finger through wide rails and lines
+     - ``make rc``, ``make crossings``, the gain at ff_hot and 1.62 V
+     - The drawn cells hold no generic-poly head in the signal path. Capacitance-only 9.76, 7.52 and 7.10 dB at tt,
+       ff_hot and ff_hot with 1.62 V (signoff run), 9.63, 7.41 and 6.98 dB with resistance (``make rc``); worst
+       crossing 7.10 dB extracted (``make crossings``)
+   * - R18
+     - The model's IIP3 sits 1.9 dB above the transistors' two-tone (1.49 against -0.37 dBm at tt)
+     - serious
+     - Fit the third order from the whole path; a transistor two-tone in the model bench at each corner
+     - a project row on the model bench
+     - Open, for the IIP2 step. With rf_input drawn the gap is 3.1 dB at tt: 1.80 dBm from the model against
+       -1.34 dBm from the transistor two-tone (``make datasheet``)
+   * - R19
+     - The model's LO law follows the pin voltage: its gain falls 0.56 dB at -6 dBm of LO where the transistors
+       stay within 0.01 dB
+     - minor
+     - The switching function acts on a limited LO
+     - the model bench at -6 dBm
+     - Open, for the IIP2 step
+   * - R20
+     - mixer_bias, lo_buffer and if_buffer are schematics, and the top level carries estimated loads between them
+     - serious
+     - Draw them with their matching, each in a configuration of kind analog
+     - each cell's configuration
+     - Open, for the next drawing step; rf_input is drawn and signed off on its own row (``signoff run
+       signoff/rf_input.toml``)
+   * - R21
+     - The IQ pair's LO buffers would run about 9 dB under the level shown to work, behind the polyphase's loss
+     - fatal
+     - One more self-biased gain stage after the filter in each phase, its current in the supply row
+     - the IQ bench at -6 dBm at every corner
+     - Open, for the IQ step
+   * - R22
+     - The buffers' input capacitance was counted in the polyphase's last C, and the RC corners taken as
+       25 percent
+     - serious
+     - The buffers are a load, not part of the filter; corners budgeted at +31/-27 percent
+     - image rejection at the three corners
+     - Open, for the IQ step
+   * - R23
+     - Two bias references add an I/Q gain error outside the budget (4 percent gives 0.14 dB)
+     - serious
+     - One ibias split by a common-centroid 1:1:1 mirror
+     - the image rejection mismatch run
+     - Open, for the IQ step
+   * - R24
+     - 30-sample IIP2 and image rejection runs would not fit CI's time
+     - serious
+     - CI's mismatch runs sized to the time left, at least 16 samples; 64-sample runs as make targets
+     - CI's time in each closing note
+     - Open, for the IIP2 and IQ steps
+   * - R25
+     - IIP2 shares read as magnitudes near the floor are off by -10 to +4 dB and count the matched product in
+       each share
+     - serious
+     - Each share is the complex difference of the 50 MHz phasor from the matched run's; floor 20 dB under the
+       smallest share
+     - the IIP2 budget table
+     - Open, for the IIP2 step
+   * - R26
+     - The IQ input match was overstated: about 6 dB of return loss with two RF pairs, not 20 dB
+     - minor
+     - The plan and the IQ datasheet state it
+     - the IQ datasheet
+     - Open, for the IQ step. The single mixer's input network alone gives 12.47 dB of return loss at tt (``signoff run
+       signoff/rf_input.toml``)
+   * - R27
+     - The LO buffers turn amplitude into phase (2 to 4.6 degrees per dB), so a limiter does not remove the
+       polyphase's amplitude error
+     - fatal
+     - A three-stage polyphase with tied I and Q inputs, its loss made up after it
+     - image rejection at the three corners and at -6 dBm
+     - Open, for the IQ step
+   * - R28
+     - An IIP2 window from 40 ns reads the blockers' own start-up (7.5 uV at 50 MHz, +54.6 dBm) and not the
+       circuit (0.12 uV from 80 ns)
+     - serious
+     - The iip2 bench waits at least 80 ns; a matched row at +70 dBm shows the floor
+     - the iip2 rows
+     - Open, for the IIP2 step
+   * - R29
+     - With resistance in the view the gain row failed at ff_hot: 5.42 dB, and 5.01 dB at ff_hot and 1.62 V,
+       against 7.31 and 6.89 dB capacitance-only; rf_gm's gm fell from 11.58 to 8.97 mS at tt
+     - fatal
+     - rf_gm redrawn (design report, "Resistance of the drawn rf_gm"); ``make rc`` holds both views side by side
+     - ``make rc``; a copy of each drawn cell's configuration with ``parasitics = "rc"``
+     - The views differ by 0.13, 0.11 and 0.12 dB at tt, ff_hot and ff_hot with 1.62 V, 6.98 dB at the last
+       (``make rc``). rf_gm alone costs 0.30 dB of gain at tt in Magic's view, 0.18 dB with Magic's two shown
+       excesses taken out, over the 0.2 dB held for each cell, and is listed in signoff/pending
 
 Findings from the first simulations
 ===================================

@@ -29,11 +29,11 @@ from measure.spectrum import db, line_spectrum, tone_amplitude, tone_amplitudes 
 from measure.waveform import MeasureError, read_wrdata  # noqa: E402
 
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-DRAWN_CELLS = ("rf_gm", "lo_quad")
+DRAWN_CELLS = ("rf_input", "rf_gm", "lo_quad")
 FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S*)\s*$")
 LO_TOLERANCE_DB = 0.5
 LO_RUN = re.compile(r"^(?P<corner>[a-z_]+?)_plo_dbm_(?P<level>-?\d+(\.\d+)?)$")
-RUN_LOGS = ("run.log", "post.log")
+RUN_LOGS = ("run.log", "post.log", "command.log")  # a deck and its post script, or a command bench
 SPECTRUM_TOP_HZ = 8e9
 
 

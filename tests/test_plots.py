@@ -70,9 +70,11 @@ def test_two_tone_needs_two_levels(tools, tmp_path):
 
 
 @pytest.mark.parametrize("cells, expected", [
-    (["rf_gm, extracted by Magic", "lo_quad, extracted by Magic", "mixer_bias"], "extracted core"),
-    (["rf_gm", "lo_quad", "mixer_bias"], "schematic"),
-    (["rf_gm, extracted by Magic", "lo_quad", "mixer_bias"], None),
+    (["rf_input, extracted by Magic", "rf_gm, extracted by Magic", "lo_quad, extracted by Magic", "mixer_bias"],
+     "extracted core"),
+    (["rf_input", "rf_gm", "lo_quad", "mixer_bias"], "schematic"),
+    (["rf_input, extracted by Magic", "rf_gm", "lo_quad", "mixer_bias"], None),
+    (["rf_input", "rf_gm, extracted by Magic", "lo_quad, extracted by Magic", "mixer_bias"], None),
 ])
 def test_view_is_read_from_the_simulated_cells(tmp_path, cells, expected):
     (tmp_path / "cells.spice").write_text("".join(f"* {cell}\n.subckt {cell.split(',')[0]} a b\n.ends\n"
@@ -92,7 +94,8 @@ def write_lo_sweep(folder, gains):
         (run / "run.sp").write_text(f"* mix\n.param plo_dbm = 0\n.param plo_dbm = {level:g}\n")
         (run / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
         (run / "post.log").write_text(f"gain_db = {gain:.3f}\nsum_rejection_db = 40.068\n")
-        (run / "cells.spice").write_text("* rf_gm, extracted by Magic\n* lo_quad, extracted by Magic\n")
+        (run / "cells.spice").write_text("* rf_input, extracted by Magic\n* rf_gm, extracted by Magic\n"
+                                         "* lo_quad, extracted by Magic\n")
 
 
 LO_GAINS = {-24.0: -29.811, -12.0: 9.6, 0.0: 9.704}
@@ -124,3 +127,13 @@ def test_lo_sweep_with_a_missing_or_unread_run_is_refused(tmp_path, spoil, messa
     spoil(tmp_path)
     with pytest.raises(MeasureError, match=message):
         plots.plot_lo_power(tmp_path, tmp_path / "gain_lo_power.png", ["tt"], sorted(LO_GAINS))
+
+
+def test_a_command_bench_is_read_from_its_command_log(tmp_path):
+    run = tmp_path / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("fit tt\niip3_dbm = 1.797\ngain_error_db = -0.008\n")
+    assert plots.figures(run, ["iip3_dbm"]) == {"iip3_dbm": 1.797}
+    (run / "command.log").write_text("bench: error: the front-end run failed\n")
+    with pytest.raises(MeasureError, match="printed no figure"):
+        plots.figures(run, ["iip3_dbm"])
