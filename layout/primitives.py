@@ -371,7 +371,3 @@ def mim(d, x0, y0, width, length):
     d.box("capm", x0, y0, x0 + width, y0 + length)
     d.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3, 0.2, 0.8)
     d.box("m4", x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
-
-
-def hbus(d, y, x0, x1, width=0.5):
-    d.box("m2", x0, y - width / 2, x1, y + width / 2)
