@@ -680,45 +680,46 @@ eight levels of the p1db bench.
      - ss_cold
      - ff_hot
    * - Transistor gain (dB)
-     - 9.704
-     - 11.504
-     - 7.309
+     - 9.756
+     - 11.453
+     - 7.521
    * - Model gain (dB)
-     - 9.700
-     - 11.493
-     - 7.310
+     - 9.748
+     - 11.439
+     - 7.522
    * - Model less transistors (dB)
-     - -0.005
-     - -0.012
-     - 0.000
+     - -0.008
+     - -0.014
+     - 0.001
    * - Model IIP3 (dBm)
-     - 1.49
-     - 2.06
-     - 1.17
+     - 1.80
+     - 2.17
+     - 1.09
    * - Model P1dB, transistor P1dB (dBm)
-     - -9.86, -10.08
-     - -10.52, -10.95
-     - -8.92, -8.92
+     - -10.55, -10.91
+     - -11.31, -11.94
+     - -9.75, -9.97
    * - G1 (mS), G3 (mA/V^3), I2 (mA)
-     - 11.56, 62.9, 0.597
-     - 12.77, 57.0, 0.602
-     - 10.06, 61.0, 0.593
+     - 11.61, 46.6, 0.597
+     - 12.66, 42.3, 0.602
+     - 10.30, 52.5, 0.593
    * - Kc (ohm), Vsw (mV)
-     - 444.8, 180.7
-     - 509.5, 203.1
-     - 380.2, 165.2
+     - 444.4, 171.9
+     - 509.9, 197.7
+     - 379.5, 153.7
    * - f1, f2 (MHz)
-     - 160.3, 1015
-     - 129.1, 834
-     - 204.0, 1268
+     - 160.8, 1015
+     - 129.5, 834
+     - 204.5, 1268
    * - Vos (mV)
-     - 0.043
-     - 0.042
-     - 0.040
+     - 0.015
+     - 0.013
+     - 0.014
 
 The error stays within 0.02 dB at every corner, against the 0.5 dB we aimed at, and the model's P1dB is within
-0.45 dB of the transistors'. The two-tone of the whole transistor mixer at tt (``make two-tone``) gives an IIP3 of
--0.37 dBm, 1.9 dB under the model's 1.49 dBm, and both clear the -4 dBm row. The model's cubic is fitted to
+0.65 dB of the transistors'. The two-tone of the whole transistor mixer at tt (``make datasheet``, two_tone run)
+gives an IIP3 of -1.34 dBm, 3.1 dB under the model's 1.80 dBm, and both clear the -4 dBm row. The first drawn core
+gave -0.37 against 1.49 dBm. The defaults in ``model/folded_mixer.va`` are the tt fit above. The model's cubic is fitted to
 single-tone compression and has no memory. Where the two-tone difference comes from was not traced.
 
 The first IF path fit took |Z| from an AC run at the LO's idle point, where all four switches conduct. The model

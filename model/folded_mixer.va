@@ -10,26 +10,26 @@ module folded_mixer(vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
 
     // TRANSCONDUCTOR AND QUAD
     // defaults are the fit at tt on the extracted core; the model bench fits every corner
-    parameter real g1 = 11.56e-3 from (0:inf);    // A/V, differential quad current over RF pin voltage
-    parameter real g3 = 62.9e-3;                  // A/V^3
-    parameter real i2 = 0.597e-3 from (0:inf);    // quad current of each side, the clip
-    parameter real kc = 444.8 from (0:inf);       // ohm, commutated current to IF voltage at DC
-    parameter real vsw = 0.181 from (0:inf);      // V of differential LO pin voltage
+    parameter real g1 = 11.61e-3 from (0:inf);    // A/V, differential quad current over RF pin voltage
+    parameter real g3 = 46.56e-3;                 // A/V^3
+    parameter real i2 = 0.5971e-3 from (0:inf);   // quad current of each side, the clip
+    parameter real kc = 444.4 from (0:inf);       // ohm, commutated current to IF voltage at DC
+    parameter real vsw = 0.1719 from (0:inf);     // V of differential LO pin voltage
 
     // IF PATH
-    parameter real fp1 = 160.3e6 from (0:inf);
+    parameter real fp1 = 160.8e6 from (0:inf);
     parameter real fp2 = 1.015e9 from (0:inf);
-    parameter real vos = 43e-6;                   // systematic, no mismatch
+    parameter real vos = 14.9e-6;                 // systematic, no mismatch
     parameter real vcm = 0.770;
     parameter real rout = 1.0 from (0:inf);
 
     // PORTS
-    parameter real rrf = 94.1 from (0:inf);       // differential, in parallel with crf
-    parameter real crf = 0.487e-12 from [0:inf);
-    parameter real rlo = 13.3e3 from (0:inf);     // differential, in parallel with clo
-    parameter real clo = 6.4e-15 from [0:inf);
+    parameter real rrf = 118.0 from (0:inf);      // differential, in parallel with crf
+    parameter real crf = 0.410e-12 from [0:inf);
+    parameter real rlo = 13.26e3 from (0:inf);    // differential, in parallel with clo
+    parameter real clo = 6.35e-15 from [0:inf);
     parameter real rbias = 8.21e3 from (0:inf);
-    parameter real idd = 10.9e-3 from [0:inf);
+    parameter real idd = 10.91e-3 from [0:inf);
 
     real vrf, current, half_p, half_n, round, product;
 
