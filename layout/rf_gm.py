@@ -86,14 +86,6 @@ def rf_gm():
         for plate in (source_plate, drain_plate):
             d.stack(plate_x[0], plate[0], plate_x[1], plate[1], "m2", "m3")
 
-    # gate lines across the row and down to the cell's lower edge at its two ends
-    cell_x = (holes[0][0] - 1.03 - 0.4 - 2.0, holes[-1][1] + 1.03 + 0.4 + 2.0)
-    gate_drop = {"p": cell_x[0] + 0.5, "n": cell_x[1] - 0.5}
-    for side, level in (("p", "bottom"), ("n", "top")):
-        r0, r1 = rail[level]
-        gx = gate_drop[side]
-        d.stack(min(gx - 0.5, holes[0][0]), r0, max(gx + 0.5, holes[-1][1]), r1, "m3", "m4")
-
     # DEEP N-WELL AND ITS RING
     hole_y = (bottom_ring[0] - WELL_GAP, top_ring[1] + WELL_GAP)
     dn = (holes[0][0] - 1.03, hole_y[0] - 1.03, holes[-1][1] + 1.03, hole_y[1] + 1.03)
@@ -108,6 +100,13 @@ def rf_gm():
     tap_ring(d, dn[0] + 0.51, dn[1] + 0.51, dn[2] - 0.51, dn[3] - 0.51, "n", RING_W)
     for x in (dn[0] + 0.1, dn[2] - 0.51):
         strap_ring_side(d, x, dn[1] + 0.1, x + RING_W, dn[3] - 0.1)
+
+    # gate lines across the row and down to the cell's lower edge, 2 um outside the n-well at each end
+    gate_drop = {"p": out[0] - 1.5, "n": out[2] + 1.5}
+    for side, level in (("p", "bottom"), ("n", "top")):
+        r0, r1 = rail[level]
+        gx = gate_drop[side]
+        d.stack(min(gx - 0.5, holes[0][0]), r0, max(gx + 0.5, holes[-1][1]), r1, "m3", "m4")
 
     # DEGENERATION
     # 2RE is twelve res_high_po stripes between the sources, whose kit model holds their heads. Six
