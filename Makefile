@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout structures rc model test signoff check mix two-tone crossings datasheet clean
+.PHONY: all setup gmid layout structures rc model test signoff check mix two-tone crossings datasheet iip2 iip2-budget clean
 
 all: gmid
 
@@ -96,6 +96,26 @@ datasheet: setup layout model
 	signoff sim signoff/mixer.toml model --corner tt --out $(DATASHEET)/model || [ $$? -eq 1 ]
 	signoff sim signoff/mixer.toml two_tone --corner tt --out $(DATASHEET)/two_tone || [ $$? -eq 1 ]
 	python3 doc/plots.py $(DATASHEET) doc --corners $(DATASHEET_CORNERS) --lo-dbm=$(LO_DBM)
+
+# IIP2 UNDER MISMATCH
+# 64 samples of the iip2 bench at tt, about 25 minutes on 6 cores; outside CI
+IIP2 := build/iip2
+
+iip2: setup layout
+	signoff sim -j 6 signoff/mixer.toml iip2 --corner tt --samples 64 --out $(IIP2) || [ $$? -eq 1 ]
+	python3 doc/iip2_histogram.py $(IIP2) doc/iip2_histogram.png
+
+# IIP2 BUDGET
+# each matched device of the signal path moved by 3 sigma each way, on the schematic and on the drawn
+# core, beside a 16-sample mismatch run of the same view, whose missed rows are let through; outside CI
+IIP2_BUDGET := build/iip2_budget
+
+iip2-budget: setup layout
+	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --schematic --out $(IIP2_BUDGET)/schematic_run \
+	  || [ $$? -eq 1 ]
+	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --out $(IIP2_BUDGET)/extracted_run || [ $$? -eq 1 ]
+	python3 benches/iip2_budget/run.py $(IIP2_BUDGET) --jobs 3 --run schematic=$(IIP2_BUDGET)/schematic_run \
+	  --run extracted=$(IIP2_BUDGET)/extracted_run
 
 clean:
 	rm -rf build

@@ -15,3 +15,8 @@ TWO_TONE_IM3_HZ = (40e6, 70e6)
 # Linear interpolation of a 3.75 GHz tone loses under 0.05 dB at this raw step, so a
 # coarser simulator step is refused rather than measured.
 MAX_RAW_STEP = 10e-12
+
+# SECOND-ORDER INTERCEPT
+# Every tone and product of the blockers lies on a 25 MHz grid, so a 40 ns window holds whole periods.
+BLOCKER_HZ = (1.975e9, 2.025e9)
+BLOCKER_WINDOW_START = 80e-9
