@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout structures rc model test signoff check mix two-tone crossings datasheet iip2 iip2-budget clean
+.PHONY: all setup gmid layout structures rc rc-trace model test signoff check mix two-tone crossings datasheet iip2 iip2-budget clean
 
 all: gmid
 
@@ -34,17 +34,42 @@ structures: setup
 	python3 layout/structures.py --table build/extracted
 
 # GAIN WITH RESISTANCE
-# the mix bench at tt, ff_hot and ff_hot with 1.62 V on a copy of the configuration whose drawn
-# cells keep Magic's resistance, beside the capacitance-only view that signs off; outside CI
+# the mix bench at tt, ff_hot and ff_hot with 1.62 V with Magic's resistance on each drawn cell alone and on
+# all of them, beside the capacitance-only view that signs off; outside CI
 RC := build/rc
+RC_VIEWS := c $(LAYOUT_CELLS) all
 
 rc: setup layout
 	mkdir -p $(RC)
-	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/mixer.toml > $(RC)/mixer.toml
-	signoff sim -j 4 signoff/mixer.toml mix --corner tt,ff_hot --out $(RC)/c || [ $$? -eq 1 ]
-	signoff sim -j 4 $(RC)/mixer.toml mix --corner tt,ff_hot --out $(RC)/rc || [ $$? -eq 1 ]
-	python3 -m measure.views $(RC)/c/spec/values.csv $(RC)/rc/spec/values.csv > $(RC)/summary.txt; \
+	cp signoff/mixer.toml $(RC)/c.toml
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/mixer.toml > $(RC)/all.toml
+	[ $$(grep -c '^parasitics = "rc"' $(RC)/all.toml) -eq $(words $(LAYOUT_CELLS)) ]
+	for cell in $(LAYOUT_CELLS); do \
+	  sed "/^name = \"$$cell\"/,/^parasitics/ s/^parasitics = \"c\"/parasitics = \"rc\"/" signoff/mixer.toml > $(RC)/$$cell.toml; \
+	  [ $$(grep -c '^parasitics = "rc"' $(RC)/$$cell.toml) -eq 1 ] || exit 1; \
+	done
+	for view in $(RC_VIEWS); do \
+	  signoff sim -j 2 $(RC)/$$view.toml mix --corner tt,ff_hot --out $(RC)/$$view; \
+	  [ $$? -le 1 ] || exit 1; \
+	done
+	python3 -m measure.views $(RC)/c/spec/values.csv $(RC)/all/spec/values.csv \
+	  $(foreach cell,$(LAYOUT_CELLS),--cell $(cell)=$(RC)/$(cell)/spec/values.csv) > $(RC)/summary.txt; \
 	  status=$$?; cat $(RC)/summary.txt; exit $$status
+
+# lo_quad's share at tt, resistor group by group, on the junction areas of the capacitance-only run; after rc
+rc-trace: setup
+	python3 benches/rc_trace.py $(RC)/lo_quad/spec/mix/tt lo_quad --jobs 2 --out $(RC)/lo_quad_trace \
+	  --areas $(RC)/c/spec/mix/tt/cells.spice \
+	  --group "out_heads=terminals res_high_po:r2@out_p,out_n" \
+	  --group "vdd_heads=terminals res_high_po:r1@vdd" \
+	  --group "drain_fingers=terminals nfet@out_p,out_n" \
+	  --group "ct_plates=terminals cap_mim@out_p,out_n" \
+	  --group "out_routes=nets out_p,out_n" \
+	  --group "source_fingers=terminals nfet@in_p,in_n" \
+	  --group "source_routes=nets in_p,in_n" \
+	  --group "gates=nets lo_p,lo_n" \
+	  --together "heads=out_heads+vdd_heads" > $(RC)/lo_quad_trace.txt; \
+	  status=$$?; cat $(RC)/lo_quad_trace.txt; exit $$status
 
 # BEHAVIOURAL MODEL
 model: build/model/folded_mixer.osdi
@@ -106,16 +131,16 @@ iip2: setup layout
 	python3 doc/iip2_histogram.py $(IIP2) doc/iip2_histogram.png
 
 # IIP2 BUDGET
-# each matched device of the signal path moved by 3 sigma each way, on the schematic and on the drawn
-# core, beside a 16-sample mismatch run of the same view, whose missed rows are let through; outside CI
+# each device of the signal path moved by 3 sigma each way, on the drawn core and then on the schematic,
+# beside a 16-sample mismatch run of the same view, whose missed rows are let through; outside CI
 IIP2_BUDGET := build/iip2_budget
 
 iip2-budget: setup layout
+	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --out $(IIP2_BUDGET)/extracted_run || [ $$? -eq 1 ]
+	python3 benches/iip2_budget/run.py $(IIP2_BUDGET) --jobs 3 --run extracted=$(IIP2_BUDGET)/extracted_run
 	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --schematic --out $(IIP2_BUDGET)/schematic_run \
 	  || [ $$? -eq 1 ]
-	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --out $(IIP2_BUDGET)/extracted_run || [ $$? -eq 1 ]
-	python3 benches/iip2_budget/run.py $(IIP2_BUDGET) --jobs 3 --run schematic=$(IIP2_BUDGET)/schematic_run \
-	  --run extracted=$(IIP2_BUDGET)/extracted_run
+	python3 benches/iip2_budget/run.py $(IIP2_BUDGET) --jobs 3 --run schematic=$(IIP2_BUDGET)/schematic_run
 
 clean:
 	rm -rf build

@@ -15,10 +15,13 @@ rrf_n srf_n rf_n 50
 xin 0 rf_p rf_n v_rfcm g_p g_n rf_input
 
 * GATE LOAD
-* One RF pair gate of the schematic rf_gm, biased as in the rf_gm gm bench at tt and driven differentially
-* from v_rfcm: Im(Y)/w at 1.9 GHz is 296 fF. The 4 kohm real part is left out.
-cg_p g_p 0 296f
-cg_n g_n 0 296f
+* The gate input of the extracted rf_gm (capacitance only, gate wiring included) at 1.9 GHz and tt, driven
+* differentially from v_rfcm: benches/rf_gm_gate.sp, run by signoff sim at tt on a copy of signoff/rf_gm.toml
+* with that deck as its gate bench (run build/h3/rf_gm_gate). ss_cold and ff_hot give 409 to 435 fF.
+cg_p g_p v_rfcm 425f
+cg_n g_n v_rfcm 419f
+rg_p g_p v_rfcm 1982
+rg_n g_n v_rfcm 2534
 
 .control
 set num_threads=1

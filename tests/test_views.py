@@ -15,22 +15,35 @@ def gains(*values):
     return dict(zip(CASES, values))
 
 
-def test_difference_is_resistance_less_capacitance(tmp_path):
-    table, within = compare(gains(9.7, 7.3, 6.9), gains(9.6, 7.0, 6.6), 0.2)
-    assert [round(row[3], 3) for row in table] == [-0.1, -0.3, -0.3]
+def test_share_is_resistance_less_capacitance():
+    cells = {"rf_gm": gains(9.4, 7.0, 6.6), "lo_quad": gains(9.85, 7.45, 7.05)}
+    table, within = compare(gains(9.7, 7.3, 6.9), gains(9.55, 7.15, 6.75), cells, 0.2)
+    assert [[round(share, 3) for share in row[2]] for row in table] == [[-0.3, 0.15]] * 3
+    assert [round(row[3], 3) for row in table] == [-0.15] * 3
     assert not within
 
 
-def test_a_gain_higher_with_resistance_counts_too(tmp_path):
-    _, within = compare(gains(9.7, 7.3, 6.9), gains(9.95, 7.3, 6.9), 0.2)
+def test_a_cell_gaining_with_resistance_counts_too():
+    cells = {"lo_quad": gains(9.95, 7.3, 6.9)}
+    _, within = compare(gains(9.7, 7.3, 6.9), gains(9.7, 7.3, 6.9), cells, 0.2)
     assert not within
-    _, within = compare(gains(9.7, 7.3, 6.9), gains(9.55, 7.2, 6.85), 0.2)
+    cells = {"lo_quad": gains(9.85, 7.2, 6.85)}
+    _, within = compare(gains(9.7, 7.3, 6.9), gains(9.55, 7.2, 6.85), cells, 0.2)
     assert within
 
 
-def test_main_passes_and_fails_on_the_floor(tmp_path, capsys):
+def test_whole_beyond_limit_fails_with_cells_within():
+    cells = {"rf_gm": gains(9.55, 7.15, 6.75)}
+    _, within = compare(gains(9.7, 7.3, 6.9), gains(9.4, 7.0, 6.6), cells, 0.2)
+    assert not within
+
+
+def test_main_prints_shares_and_fails_on_the_floor(tmp_path, capsys):
     c = write(tmp_path / "c.csv", gains(9.7, 7.3, 6.9))
-    assert main([str(c), str(write(tmp_path / "rc.csv", gains(9.6, 7.2, 6.8)))]) == 0
+    gm = write(tmp_path / "gm.csv", gains(9.6, 7.2, 6.8))
+    assert main([str(c), str(write(tmp_path / "all.csv", gains(9.6, 7.2, 6.8))), "--cell", f"rf_gm={gm}"]) == 0
+    out = capsys.readouterr().out
+    assert "rf_gm alone" in out and "-0.100" in out
     assert main([str(c), str(write(tmp_path / "low.csv", gains(9.6, 7.2, 6.4)))]) == 1
     assert "under 6.5 dB" in capsys.readouterr().out
 
@@ -38,8 +51,8 @@ def test_main_passes_and_fails_on_the_floor(tmp_path, capsys):
 def test_missing_case_fails(tmp_path):
     values = gains(9.7, 7.3, 6.9)
     del values[CASES[2]]
-    with pytest.raises(ViewError, match="no conversion_gain_fast_hot_low_supply"):
-        compare(gains(9.7, 7.3, 6.9), read_values(write(tmp_path / "rc.csv", values)), 0.2)
+    with pytest.raises(ViewError, match="lo_quad view has no conversion_gain_fast_hot_low_supply"):
+        compare(gains(9.7, 7.3, 6.9), gains(9.7, 7.3, 6.9), {"lo_quad": read_values(write(tmp_path / "q.csv", values))}, 0.2)
 
 
 @pytest.mark.parametrize("text", ["", "row,where\nconversion_gain,tt\n", HEADER + "conversion_gain,tt,9.6x,dB,schematic\n",
@@ -54,3 +67,9 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="no such file"):
         main([str(tmp_path / "c.csv"), str(tmp_path / "rc.csv")])
+
+
+def test_garbled_cell_argument_fails(tmp_path):
+    c = write(tmp_path / "c.csv", gains(9.7, 7.3, 6.9))
+    with pytest.raises(SystemExit):
+        main([str(c), str(c), "--cell", "rf_gm"])
