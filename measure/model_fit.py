@@ -60,6 +60,18 @@ def clipped_cubic_fit(input_amplitudes, output_amplitudes, limit):
     return float(residual(g3)[1]), float(g3)
 
 
+def path_cubic_fit(input_amplitudes, output_amplitudes, transconductance, limit):
+    """G1 and G3 of the clipped cubic whose compression follows a whole path's output over a sine sweep.
+
+    The output is scaled to the current that the small-signal transconductance gives at the lowest
+    level, and then fitted as a quad current is, so only its compression sets G3.
+    """
+    inputs, outputs = _sweep(input_amplitudes, output_amplitudes)
+    if not (math.isfinite(transconductance) and transconductance > 0):
+        raise MeasureError(f"transconductance {transconductance!r} is not positive")
+    return clipped_cubic_fit(inputs, outputs * transconductance * inputs[0] / outputs[0], limit)
+
+
 def clipped_halves(current, limit):
     """Each side's signal current, the half of the differential one, held at or above -limit."""
     current = np.asarray(current, dtype=float)
@@ -103,14 +115,35 @@ def pole_fit(frequency, magnitude):
 
 
 # SWITCHING
-def switching_fit(time, lo, current, commutated, start, length, period, step=UNIFORM_STEP):
-    """Vsw and delay of commutated = K tanh(lo(t - delay) / Vsw) current, by least squares.
+def limited_lo(time, lo, vlim, tsw, start, stop, step=1e-12):
+    """s on a uniform grid from start to stop, where tsw ds/dt + s = tanh(lo / vlim), starting settled.
+
+    The drive is taken as linear over each step, which the update below integrates exactly.
+    """
+    if not (vlim > 0 and tsw > 0):
+        raise MeasureError("vlim and tsw must be positive")
+    grid = start + np.arange(int(round((stop - start) / step)) + 1) * step
+    drive = np.tanh(np.interp(grid, time, lo) / vlim)
+    decay = math.exp(-step / tsw)
+    slope = np.diff(drive) / step
+    settled = (1 - decay) * (drive[:-1] - slope * tsw) + slope * step
+    state = np.empty_like(drive)
+    state[0] = drive[0]
+    for index in range(len(settled)):
+        state[index + 1] = decay * state[index] + settled[index]
+    return grid, state
+
+
+def switching_fit(time, lo, current, commutated, start, length, period, vlim, step=UNIFORM_STEP):
+    """tsw and delay of commutated = K s(t - delay) current, s the limited LO, by least squares.
 
     The commutated current is taken about its mean, so a constant imbalance of the loads drops out.
-    tanh is odd, so the delay is found within half an LO period. Returns (vsw, delay, residual),
-    the residual as a share of the commutated current's power.
+    s is odd over half an LO period, so the delay is found within it. The limited LO starts four
+    periods before the window. Returns (tsw, delay, residual), the residual as a share of the
+    commutated current's power.
     """
-    check_window(time, start - period, length + period)
+    lead = 4 * period
+    check_window(time, start - lead, length + lead)
     count = int(round(length / step))
     grid = start + np.arange(count) * step
     drive = np.interp(grid, time, current)
@@ -120,43 +153,54 @@ def switching_fit(time, lo, current, commutated, start, length, period, step=UNI
     if not power > 0:
         raise MeasureError("the commutated current has no signal")
 
-    def residual(delay, vsw):
-        product = np.tanh(np.interp(grid - delay, time, lo) / vsw) * drive
+    laws = {}
+
+    def residual(delay, tsw):
+        if tsw not in laws:
+            laws[tsw] = limited_lo(time, lo, vlim, tsw, start - lead, start + length)
+        law_time, law = laws[tsw]
+        product = np.interp(grid - delay, law_time, law) * drive
         norm = float(np.dot(product, product))
         if not norm > 0:
             return math.inf
         return power - float(np.dot(output, product)) ** 2 / norm
 
     half = period / 2
-    best = min((residual(delay, vsw), delay, vsw)
-               for delay in np.linspace(0, half, 32, endpoint=False) for vsw in np.geomspace(1e-3, 2.0, 56))
+    best = min((residual(delay, tsw), delay, tsw)
+               for tsw in np.geomspace(0.5e-12, 0.2 * period, 24) for delay in np.linspace(0, half, 32, endpoint=False))
 
     # REFINE
-    error, delay, vsw = best
-    delay_step, vsw_ratio = half / 32, (2.0 / 1e-3) ** (1 / 55)
-    for _ in range(30):
-        trials = [((delay + delay_step) % half, vsw), ((delay - delay_step) % half, vsw),
-                  (delay, vsw * vsw_ratio), (delay, vsw / vsw_ratio)]
-        trial_error, trial_delay, trial_vsw = min((residual(*trial), *trial) for trial in trials)
+    error, delay, tsw = best
+    delay_step, tsw_ratio = half / 32, (0.2 * period / 0.5e-12) ** (1 / 23)
+    for _ in range(24):
+        trials = [((delay + delay_step) % half, tsw), ((delay - delay_step) % half, tsw),
+                  (delay, tsw * tsw_ratio), (delay, tsw / tsw_ratio)]
+        trial_error, trial_delay, trial_tsw = min((residual(*trial), *trial) for trial in trials)
         if trial_error < error:
-            error, delay, vsw = trial_error, trial_delay, trial_vsw
+            error, delay, tsw = trial_error, trial_delay, trial_tsw
         else:
             delay_step /= 2
-            vsw_ratio = math.sqrt(vsw_ratio)
+            tsw_ratio = math.sqrt(tsw_ratio)
     if not math.isfinite(error):
-        raise MeasureError("no switching function fits the commutated current")
-    return float(vsw), float(delay), float(error / power)
+        raise MeasureError("no limited LO fits the commutated current")
+    return float(tsw), float(delay), float(error / power)
 
 
-def switching_share(lo_amplitude, vsw, points=4096):
-    """Share of an RF tone that tanh(lo / Vsw) moves to the IF, half its fundamental coefficient.
+def switching_share(lo_amplitude, vlim, tsw, frequency, periods=8, points=1024):
+    """Share of an RF tone that the limited LO moves to the IF, half the magnitude of its fundamental.
 
-    It tends to 2/pi for hard switching and to lo_amplitude / (2 Vsw) for a linear multiplier.
+    It tends to 2/pi / sqrt(1 + (2 pi f tsw)^2) when the LO is far above vlim.
     """
-    if not (lo_amplitude > 0 and vsw > 0):
-        raise MeasureError("LO amplitude and Vsw must be positive")
-    phase = 2 * math.pi * (np.arange(points) + 0.5) / points
-    return float(np.mean(np.tanh(lo_amplitude * np.sin(phase) / vsw) * np.sin(phase)))
+    if not (lo_amplitude > 0 and frequency > 0):
+        raise MeasureError("LO amplitude and frequency must be positive")
+    period = 1 / frequency
+    step = period / points
+    time = np.arange((periods + 1) * points + 1) * step
+    lo = lo_amplitude * np.sin(2 * math.pi * frequency * time)
+    law_time, law = limited_lo(time, lo, vlim, tsw, 0, time[-1], step)
+    last = slice(periods * points, (periods + 1) * points)
+    phase = 2 * math.pi * frequency * law_time[last]
+    return float(abs(np.mean(law[last] * np.exp(-1j * phase))))
 
 
 # PORTS

@@ -1,4 +1,16 @@
 // Behavioural model of the folded double-balanced down-conversion mixer.
+//
+//   i_rf    = G1 v_rf - G3 v_rf^3, each half i_rf/2 held at or above -I2
+//   tsw s' + s = tanh(v_lo / vlim)
+//   v_c     = Kc s (i_p - i_n) + Vos
+//   v_if    = v_c / ((1 + s/(2 pi f1)) (1 + s/(2 pi f2))) about vcm
+//
+// v_rf and v_lo are the differential pin voltages. G3 is the third order of the whole path, not of
+// the RF pair alone: with G1 and I2 held, it is the G3 whose clipped cubic compresses the 50 MHz
+// tone as the whole transistor mixer does from -30 to -14 dBm, which for a small compression c at
+// pin amplitude a reads G3 = 4/3 G1 c / a^2. The LO buffer limits, so s is a square of unit height
+// whose edges are the buffer's (tsw) and not the LO's slope; vlim only rounds the limiter for the
+// solver and lies 30 dB under the LO pin amplitude at -6 dBm.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -6,15 +18,16 @@
 module folded_mixer(vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
     inout vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
     electrical vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
-    electrical pole1, pole2;
+    electrical switch, pole1, pole2;
 
     // TRANSCONDUCTOR AND QUAD
     // defaults are the fit at tt on the extracted core; the model bench fits every corner
-    parameter real g1 = 11.61e-3 from (0:inf);    // A/V, differential quad current over RF pin voltage
-    parameter real g3 = 46.56e-3;                 // A/V^3
+    parameter real g1 = 11.62e-3 from (0:inf);    // A/V, differential quad current over RF pin voltage
+    parameter real g3 = 93.17e-3;                 // A/V^3
     parameter real i2 = 0.5971e-3 from (0:inf);   // quad current of each side, the clip
-    parameter real kc = 444.4 from (0:inf);       // ohm, commutated current to IF voltage at DC
-    parameter real vsw = 0.1719 from (0:inf);     // V of differential LO pin voltage
+    parameter real kc = 439.2 from (0:inf);       // ohm, commutated current to IF voltage at DC
+    parameter real tsw = 7.94e-12 from (0:inf);   // s, edge time constant of the limited LO
+    parameter real vlim = 14e-3 from (0:inf);     // V of differential LO pin voltage
 
     // IF PATH
     parameter real fp1 = 160.8e6 from (0:inf);
@@ -50,8 +63,12 @@ module folded_mixer(vdd, vss, ibias, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
         half_p = 0.5 * (0.5 * current - i2 + sqrt((0.5 * current + i2) * (0.5 * current + i2) + round * round));
         half_n = 0.5 * (-0.5 * current - i2 + sqrt((-0.5 * current + i2) * (-0.5 * current + i2) + round * round));
 
+        // LIMITED LO
+        I(switch, vss) <+ V(switch, vss) - tanh(V(lo_p, lo_n) / vlim);
+        I(switch, vss) <+ tsw * ddt(V(switch, vss));
+
         // SWITCHING
-        product = kc * tanh(V(lo_p, lo_n) / vsw) * (half_p - half_n) + vos;
+        product = kc * V(switch, vss) * (half_p - half_n) + vos;
 
         // IF POLES
         I(pole1, vss) <+ V(pole1, vss) - product;

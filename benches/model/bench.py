@@ -11,18 +11,21 @@ sys.path.insert(0, str(ROOT))
 
 from measure.cli import run, signoff_dir  # noqa: E402
 from measure.compression import p1db  # noqa: E402
-from measure.intercept import two_tone_sweep  # noqa: E402
-from measure.model_fit import (admittance, clipped_cubic_fit, fundamental_out, pole_fit, switching_fit,  # noqa: E402
+from measure.intercept import two_tone_iip3, two_tone_sweep  # noqa: E402
+from measure.model_fit import (admittance, fundamental_out, path_cubic_fit, pole_fit, switching_fit,  # noqa: E402
                                switching_share)
-from measure.post_lo_margin import gain_db  # noqa: E402
 from measure.post_p1db import read_levels  # noqa: E402
 from measure.post_two_tone import read_sweep  # noqa: E402
-from measure.signals import IF_HZ, LO_HZ, MAX_RAW_STEP, RF_HZ, WINDOW_LENGTH, WINDOW_START  # noqa: E402
-from measure.spectrum import tone_amplitude, tone_amplitudes, tone_phasors  # noqa: E402
+from measure.signals import (IF_HZ, LO_HZ, MAX_RAW_STEP, RF_HZ, TWO_TONE_LENGTH, WINDOW_LENGTH,  # noqa: E402
+                             WINDOW_START)
+from measure.spectrum import db, tone_amplitude, tone_amplitudes, tone_phasors  # noqa: E402
 from measure.waveform import MeasureError, average, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 REFERENCE = 100e-6  # A, the fixtures' ibias source
+LO_LIMIT = 14e-3  # V, vlim of the model
+RF_DBM = -30.0  # the mix bench's RF level
+TWO_TONE_DBM = -25.0  # available power of each tone in the whole path's two-tone
 OSDI = ROOT / "build" / "model" / "folded_mixer.osdi"
 FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                     r"no such command|undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
@@ -61,9 +64,39 @@ def deck_text(path):
 
 
 # TRANSISTOR RUNS
-def transistor_mix(folder):
-    title, body = deck_text(ROOT / "benches" / "mix.sp")
-    return gain_db(simulate(folder / "mix", title, body) / "mix.txt")
+def gain(rf, output):
+    return db(output, "IF tone at 50 MHz") - db(rf, "RF tone at 1.9 GHz")
+
+
+def sweep_gains(folder, name):
+    """Levels of one single-tone sweep with the RF pin and IF amplitudes of each."""
+    levels = read_levels(folder / f"{name}_levels.txt")
+    if (folder / f"{name}_{len(levels)}.txt").exists():
+        raise MeasureError(f"{name}_levels.txt lists fewer levels than the deck wrote")
+    rf, output = [], []
+    for index in range(len(levels)):
+        wave = read_wrdata(folder / f"{name}_{index}.txt", ("rf_d", "if_d"))
+        wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+        rf.append(tone_amplitude(wave.time, wave["rf_d"], WINDOW_START, WINDOW_LENGTH, RF_HZ))
+        output.append(tone_amplitude(wave.time, wave["if_d"], WINDOW_START, WINDOW_LENGTH, IF_HZ))
+    return levels, np.array(rf), np.array(output)
+
+
+def whole_path(folder):
+    title, body = deck_text(DECKS / "whole.sp")
+    run_folder = simulate(folder / "whole", title, body)
+
+    rf_levels, rf, output = sweep_gains(run_folder, "whole_rf")
+    if rf_levels[0] != RF_DBM:
+        raise MeasureError(f"the whole path's RF sweep starts at {rf_levels[0]} dBm, not {RF_DBM}")
+    lo_levels, lo_rf, lo_output = sweep_gains(run_folder, "whole_lo")
+    gains = {0.0: gain(rf[0], output[0])}
+    gains.update({level: gain(pin, out) for level, pin, out in zip(lo_levels, lo_rf, lo_output)})
+
+    wave = read_wrdata(run_folder / "whole_two_tone.txt", ("if_d",))
+    wave.check_window(WINDOW_START, TWO_TONE_LENGTH, MAX_RAW_STEP)
+    intercept = two_tone_iip3(wave.time, wave["if_d"], WINDOW_START, TWO_TONE_DBM)
+    return {"rf_levels": rf_levels, "rf": rf, "output": output, "lo_gains": gains, "two_tone": intercept}
 
 
 def systematic_offset(folder):
@@ -80,16 +113,9 @@ def front_end(folder, hold):
     title, body = deck_text(DECKS / "frontend.sp")
     simulate(run_folder, title, body)
 
-    levels = read_levels(run_folder / "frontend_levels.txt")
-    columns = ("rf_d", "rf_i", "lo_d", "lo_i", "quad_p", "quad_n", "commutated")
-    waves = []
-    for index in range(len(levels)):
-        wave = read_wrdata(run_folder / f"frontend_{index}.txt", columns)
-        wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
-        waves.append(wave)
-    if (run_folder / f"frontend_{len(levels)}.txt").exists():
-        raise MeasureError("the front-end run wrote more levels than frontend_levels.txt lists")
-    return levels, waves
+    wave = read_wrdata(run_folder / "frontend.txt", ("rf_d", "rf_i", "lo_d", "lo_i", "quad_p", "quad_n", "commutated"))
+    wave.check_window(WINDOW_START, WINDOW_LENGTH, MAX_RAW_STEP)
+    return wave
 
 
 def injected_tones(text):
@@ -122,47 +148,47 @@ def if_path(folder):
 # FIT
 def fit(folder):
     frequency, magnitude, operating = if_path(folder)
-    levels, waves = front_end(folder, (operating["qd_p"], operating["qd_n"]))
+    small = front_end(folder, (operating["qd_p"], operating["qd_n"]))
+    whole = whole_path(folder)
     offset = systematic_offset(folder)
+    time = small.time
 
     # TRANSCONDUCTOR AND CLIP
-    rf_amplitudes, quad_amplitudes = [], []
-    for wave in waves:
-        time = wave.time
-        rf_amplitudes.append(tone_amplitude(time, wave["rf_d"], WINDOW_START, WINDOW_LENGTH, RF_HZ))
-        quad_amplitudes.append(tone_amplitude(time, wave["quad_p"] - wave["quad_n"], WINDOW_START, WINDOW_LENGTH, RF_HZ))
-    small = waves[0]
-    limit = average(small.time, (small["quad_p"] + small["quad_n"]) / 2, WINDOW_START, WINDOW_LENGTH)
+    # The front end gives the small-signal transconductance and the clip, and the whole path's
+    # compression gives the third order, which the quad and the followers add to.
+    current = small["quad_p"] - small["quad_n"]
+    rf_amplitude = tone_amplitude(time, small["rf_d"], WINDOW_START, WINDOW_LENGTH, RF_HZ)
+    quad_amplitude = tone_amplitude(time, current, WINDOW_START, WINDOW_LENGTH, RF_HZ)
+    limit = average(time, (small["quad_p"] + small["quad_n"]) / 2, WINDOW_START, WINDOW_LENGTH)
     if not limit > 0:
         raise MeasureError(f"mean quad current of a side is {limit:.4g} A, not positive")
-    g1, g3 = clipped_cubic_fit(rf_amplitudes, quad_amplitudes, limit)
+    g1, g3 = path_cubic_fit(whole["rf"], whole["output"], quad_amplitude / rf_amplitude, limit)
 
     # PORTS
-    rf_v, rf_i = (tone_phasors(small.time, small[name], WINDOW_START, WINDOW_LENGTH, [RF_HZ])[0] for name in ("rf_d", "rf_i"))
-    lo_v, lo_i = (tone_phasors(small.time, small[name], WINDOW_START, WINDOW_LENGTH, [LO_HZ])[0] for name in ("lo_d", "lo_i"))
+    rf_v, rf_i = (tone_phasors(time, small[name], WINDOW_START, WINDOW_LENGTH, [RF_HZ])[0] for name in ("rf_d", "rf_i"))
+    lo_v, lo_i = (tone_phasors(time, small[name], WINDOW_START, WINDOW_LENGTH, [LO_HZ])[0] for name in ("lo_d", "lo_i"))
     rrf, crf = admittance(rf_v, rf_i, RF_HZ)
     rlo, clo = admittance(lo_v, lo_i, LO_HZ)
 
     # SWITCHING AND IF PATH
-    # tanh sets the shape of the switching, and the share of the RF current that reaches the IF
-    # is then taken at the IF itself, where the fit of the whole waveform would weigh the sum products too
-    current = small["quad_p"] - small["quad_n"]
-    vsw, delay, residual = switching_fit(small.time, small["lo_d"], current, small["commutated"],
-                                         WINDOW_START, WINDOW_LENGTH, 1 / LO_HZ)
-    commutated_if = tone_amplitude(small.time, small["commutated"], WINDOW_START, WINDOW_LENGTH, IF_HZ)
-    kq = commutated_if / (quad_amplitudes[0] * switching_share(abs(lo_v), vsw))
+    # The limited LO sets the shape of the switching, and the share of the RF current that reaches the
+    # IF is then taken at the IF itself, where the fit of the whole waveform would weigh the sum products too.
+    tsw, delay, residual = switching_fit(time, small["lo_d"], current, small["commutated"],
+                                         WINDOW_START, WINDOW_LENGTH, 1 / LO_HZ, LO_LIMIT)
+    commutated_if = tone_amplitude(time, small["commutated"], WINDOW_START, WINDOW_LENGTH, IF_HZ)
+    kq = commutated_if / (quad_amplitude * switching_share(abs(lo_v), LO_LIMIT, tsw, LO_HZ))
     z0, fp1, fp2 = pole_fit(frequency, magnitude)
 
     parameters = {
-        "g1": g1, "g3": g3, "i2": limit, "kc": kq * z0, "vsw": vsw, "fp1": fp1, "fp2": fp2, "vos": offset,
-        "vcm": operating["output_cm"], "rrf": rrf, "crf": crf, "rlo": rlo, "clo": clo,
+        "g1": g1, "g3": g3, "i2": limit, "kc": kq * z0, "tsw": tsw, "vlim": LO_LIMIT, "fp1": fp1, "fp2": fp2,
+        "vos": offset, "vcm": operating["output_cm"], "rrf": rrf, "crf": crf, "rlo": rlo, "clo": clo,
         "rbias": operating["reference"] / REFERENCE, "idd": operating["supply"],
     }
     details = {
-        "levels": levels, "rf_amplitudes": rf_amplitudes, "quad_amplitudes": quad_amplitudes, "kq": kq, "z0": z0,
-        "delay": delay, "residual": residual, "lo_amplitude": abs(lo_v), "frequency": frequency, "magnitude": magnitude,
+        "front_gain": quad_amplitude / rf_amplitude, "kq": kq, "z0": z0, "delay": delay, "residual": residual,
+        "lo_amplitude": abs(lo_v), "frequency": frequency, "magnitude": magnitude,
     }
-    return parameters, details
+    return parameters, details, whole
 
 
 # MODEL RUNS
@@ -203,14 +229,20 @@ def compression_point(folder):
 
 def measure():
     folder = signoff_dir()
-    parameters, details = fit(folder)
-    transistor_gain = transistor_mix(folder)
+    parameters, details, whole = fit(folder)
 
     # LOG
-    print("front end, level: RF pin amplitude, quad current fundamental, the fitted model's")
-    for level, rf, quad in zip(details["levels"], details["rf_amplitudes"], details["quad_amplitudes"]):
-        fitted = fundamental_out(rf, parameters["g1"], parameters["g3"], parameters["i2"])
-        print(f"  {level:6.1f} dBm: {rf * 1e3:8.3f} mV, {quad * 1e3:7.4f} mA, {fitted * 1e3:7.4f} mA")
+    print(f"front end at {RF_DBM:.0f} dBm: {details['front_gain'] * 1e3:.4f} mS")
+    print("whole path, level: RF pin amplitude, compression, the fitted model's compression (dB)")
+    rf, output = whole["rf"], whole["output"]
+    for level, pin, out in zip(whole["rf_levels"], rf, output):
+        compression = gain(pin, out) - gain(rf[0], output[0])
+        fitted = (gain(pin, fundamental_out(pin, parameters["g1"], parameters["g3"], parameters["i2"]))
+                  - gain(rf[0], fundamental_out(rf[0], parameters["g1"], parameters["g3"], parameters["i2"])))
+        print(f"  {level:6.1f} dBm: {pin * 1e3:8.3f} mV, {compression:7.3f}, {fitted:7.3f}")
+    two_tone = whole["two_tone"]
+    print(f"whole path two-tone at {TWO_TONE_DBM:.0f} dBm a tone: {two_tone.lower_dbm:.3f} dBm below,"
+          f" {two_tone.upper_dbm:.3f} dBm above")
     print(f"switching: commutated share {details['kq']:.4f}, delay {details['delay'] * 1e12:.1f} ps,"
           f" residual {details['residual']:.4f}, LO pin amplitude {details['lo_amplitude'] * 1e3:.1f} mV")
     print(f"IF path: {details['z0']:.2f} ohm at DC; measured, fitted (ohm):")
@@ -219,19 +251,33 @@ def measure():
         print(f"  {frequency / 1e6:7.1f} MHz: {magnitude:8.2f}, {fitted:8.2f}")
     print("model card: " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()))
 
+    # MODEL AGAINST THE TRANSISTORS
     runs = model_runs(folder, parameters)
-    gain = gain_db(runs["model_mix"] / "model_mix.txt")
+    levels, model_rf, model_output = sweep_gains(runs["model_mix"], "model_mix")
+    model_gains = {level: gain(pin, out) for level, pin, out in zip(levels, model_rf, model_output)}
+    transistor_gains = whole["lo_gains"]
+    if sorted(model_gains) != sorted(transistor_gains):
+        raise MeasureError(f"LO levels differ: model {sorted(model_gains)}, transistors {sorted(transistor_gains)} dBm")
+    print("LO level: model gain, transistor gain (dB)")
+    for level in sorted(model_gains):
+        print(f"  {level:5.1f} dBm: {model_gains[level]:7.3f}, {transistor_gains[level]:7.3f}")
+    lo_error = max(abs(model_gains[level] - transistor_gains[level]) for level in model_gains)
+
+    model_iip3 = two_tone_intercept(runs["model_two_tone"])
     return [
-        ("gain_db", gain, 3),
-        ("transistor_gain_db", transistor_gain, 3),
-        ("gain_error_db", gain - transistor_gain, 3),
-        ("iip3_dbm", two_tone_intercept(runs["model_two_tone"]), 3),
+        ("gain_db", model_gains[0.0], 3),
+        ("transistor_gain_db", transistor_gains[0.0], 3),
+        ("gain_error_db", model_gains[0.0] - transistor_gains[0.0], 3),
+        ("iip3_dbm", model_iip3, 3),
+        ("transistor_iip3_dbm", two_tone.iip3_dbm, 3),
+        ("iip3_error_db", model_iip3 - two_tone.iip3_dbm, 3),
+        ("lo_gain_error_db", lo_error, 3),
         ("ip1db_dbm", compression_point(runs["model_p1db"]), 3),
         ("g1_ms", parameters["g1"] * 1e3, 4),
         ("g3_ma_per_v3", parameters["g3"] * 1e3, 4),
         ("i2_ma", parameters["i2"] * 1e3, 4),
         ("kc_ohm", parameters["kc"], 2),
-        ("vsw_mv", parameters["vsw"] * 1e3, 3),
+        ("tsw_ps", parameters["tsw"] * 1e12, 3),
         ("fp1_mhz", parameters["fp1"] / 1e6, 2),
         ("fp2_mhz", parameters["fp2"] / 1e6, 2),
         ("vos_mv", parameters["vos"] * 1e3, 4),

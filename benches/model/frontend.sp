@@ -12,8 +12,10 @@ rlo_p slo_p lo_p 50
 rlo_n slo_n lo_n 50
 
 * RF SOURCE
-vrf_p srf_p 0 sin(0 0 1.9g 0 0 0)
-vrf_n srf_n 0 sin(0 0 1.9g 0 0 180)
+* -30 dBm available
+.param vrf = {sqrt(0.8e-3)/2}
+vrf_p srf_p 0 sin(0 {vrf} 1.9g 0 0 0)
+vrf_n srf_n 0 sin(0 {vrf} 1.9g 0 0 180)
 rrf_p srf_p rf_p 50
 rrf_n srf_n rf_n 50
 
@@ -38,28 +40,14 @@ set wr_vecnames
 option method=gear
 save v(rf_p) v(rf_n) v(srf_p) v(srf_n) v(lo_p) v(lo_n) v(slo_p) v(slo_n) i(vsense_p) i(vsense_n) i(vhold_p) i(vhold_n)
 
-* LEVEL SWEEP
-* available RF power in dBm, from small signal to beyond the clip of the quad current
-set levels = ( -30 -20 -15 -12 -10 -8 )
-echo -n > frontend_levels.txt
-foreach k 0 1 2 3 4 5
-  let prf = $levels[1]
-  shift levels
-  let vrf = sqrt(0.8*10^(prf/10))/2
-  alter @vrf_p[sin] = [ 0 $&vrf 1.9g 0 0 0 ]
-  alter @vrf_n[sin] = [ 0 $&vrf 1.9g 0 0 180 ]
-  tran 5p 80n 0 5p
-  let rf_d = v(rf_p) - v(rf_n)
-  let rf_i = (v(srf_p) - v(rf_p) - v(srf_n) + v(rf_n)) / 100
-  let lo_d = v(lo_p) - v(lo_n)
-  let lo_i = (v(slo_p) - v(lo_p) - v(slo_n) + v(lo_n)) / 100
-  let quad_p = -i(vsense_p)
-  let quad_n = -i(vsense_n)
-  let commutated = i(vhold_p) - i(vhold_n)
-  set file = frontend_$k
-  wrdata {$file}.txt rf_d rf_i lo_d lo_i quad_p quad_n commutated
-  echo $&prf >> frontend_levels.txt
-  destroy all
-end
+tran 5p 80n 0 5p
+let rf_d = v(rf_p) - v(rf_n)
+let rf_i = (v(srf_p) - v(rf_p) - v(srf_n) + v(rf_n)) / 100
+let lo_d = v(lo_p) - v(lo_n)
+let lo_i = (v(slo_p) - v(lo_p) - v(slo_n) + v(lo_n)) / 100
+let quad_p = -i(vsense_p)
+let quad_n = -i(vsense_n)
+let commutated = i(vhold_p) - i(vhold_n)
+wrdata frontend.txt rf_d rf_i lo_d lo_i quad_p quad_n commutated
 .endc
 .end

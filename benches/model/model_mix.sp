@@ -1,4 +1,4 @@
-folded mixer model conversion
+folded mixer model conversion at three LO levels
 .include model_fixture.spice
 
 * RF SOURCE
@@ -14,10 +14,27 @@ pre_osdi folded_mixer.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear
-tran 5p 80n 0 5p
-let rf_d = v(rf_p) - v(rf_n)
-let if_d = v(if_p) - v(if_n)
-wrdata model_mix.txt rf_d if_d
+* Tight tolerances, because the limited LO switches within a few ps and the step control must
+* follow its edges. The model runs take seconds.
+option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15
+
+* LO LEVELS
+* available LO power in dBm, the transistor runs' levels
+set levels = ( -6 0 6 )
+echo -n > model_mix_levels.txt
+foreach k 0 1 2
+  let plo = $levels[1]
+  shift levels
+  let vlo = sqrt(0.8*10^(plo/10))/2
+  alter @vlo_p[sin] = [ 0 $&vlo 1.85g 0 0 0 ]
+  alter @vlo_n[sin] = [ 0 $&vlo 1.85g 0 0 180 ]
+  tran 5p 80n 0 5p
+  let rf_d = v(rf_p) - v(rf_n)
+  let if_d = v(if_p) - v(if_n)
+  set file = model_mix_$k
+  wrdata {$file}.txt rf_d if_d
+  echo $&plo >> model_mix_levels.txt
+  destroy all
+end
 .endc
 .end

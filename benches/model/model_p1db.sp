@@ -12,7 +12,8 @@ pre_osdi folded_mixer.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear
+* tolerances as in the model's conversion deck
+option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 * LEVEL SWEEP
 * the levels of the transistor compression bench
