@@ -24,10 +24,10 @@ cwire_p lo_out_p 0 20f
 cwire_n lo_out_n 0 20f
 
 * SWITCHING QUAD
-xqa_p out_p lo_out_p sa 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xqa_n out_n lo_out_n sa 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xqb_p out_p lo_out_n sb 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xqb_n out_n lo_out_p sb 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xqa_p out_p lo_out_p sa 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=8 ad=14.4 as=18 pd=98.4 ps=123
+xqa_n out_n lo_out_n sa 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=8 ad=14.4 as=18 pd=98.4 ps=123
+xqb_p out_p lo_out_n sb 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=8 ad=14.4 as=18 pd=98.4 ps=123
+xqb_n out_n lo_out_p sb 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=8 ad=14.4 as=18 pd=98.4 ps=123
 xrc_p vdd out_p 0 sky130_fd_pr__res_high_po_5p73 l=8.1
 xrc_n vdd out_n 0 sky130_fd_pr__res_high_po_5p73 l=8.1
 isa sa 0 0.6m

@@ -191,3 +191,38 @@ The first build of the redrawn rf_gm failed LVS: each of the four quarters' drai
   quarters or the two B quarters, where the first drawing had run both drain buses across the whole row.
 - Fix: the two B sheets meet on the axis in metal 3, and a metal 4 line over the drain plates joins the two
   A sheets. The rf_gm layout fault leaves out one of that line's via arrays.
+
+IIP2 under mismatch set by the quad switches
+============================================
+
+The first iip2 run of 16 mismatch samples at tt on the extracted core gave 948.3 ppm at 3 sigma (+37.7 to
++73.3 dBm, median near +45.6 dBm) against the 316.2 ppm (+45 dBm) row, while the matched circuit gave +81.4 dBm.
+
+- Cause: the Vt step of each 48/0.15 quad switch, 1.9 mV at one sigma, puts an LO-frequency square wave on its
+  pair's source node, which the blockers modulate through the switch's 1/gm and the quad folds onto the IF
+  (design report, "IIP2 budget"). The switches held 94 to 98 percent of the budget on both views and the
+  single-stripe RC loads the rest.
+- Fix: 96/0.5 switches, lo_buffer's divider resized to keep 0.69 V peak to peak at the gates, and each RC load as
+  four interdigitated stripes.
+
+Quad source node carried twice in the extraction
+================================================
+
+The redrawn lo_quad with its edge dummies on the switch diffusion extracted in_p with 90 um2 of junction
+against the 50 um2 drawn, and its conv bench gave 240.4 ohm at ff_hot against the 251 ohm row.
+
+- Cause: Magic adds the whole source node's area again on each shorted dummy transistor.
+- Fix: the dummy fingers stand on the field beside the diffusion, tied to vss. The extracted junctions now equal
+  the schematic's (255.3 ohm at ff_hot).
+
+Matched IM2 of the redrawn quad
+===============================
+
+The redrawn lo_quad first gave a matched product of 14.9 ppm (+71.6 dBm, iip2 at tt), 1.6 dB over the +70 dBm
+row, against 4.8 ppm before the redraw.
+
+- Cause: two parts, each found on a copy of that run's netlist. The out_p bus ran nearer the poly finger ends than
+  out_n, so out_p picked up more of both LO nets (the couplings set equal gave 8.9 ppm). lo_buffer's divider, first
+  sized with Cc at 0.36 pF, put 0.81 V peak to peak on the gates (Cc at 0.3 pF gave 8.8 ppm).
+- Fix: a second grounded metal 2 line over the top of the switch ring, and Cc at 0.3 pF for 0.69 V peak to peak.
+  The matched product is 5.8 ppm (+79.7 dBm).

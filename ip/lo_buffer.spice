@@ -48,13 +48,14 @@ xnx3_n stage3_p stage3_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 xpx3_n stage3_p stage3_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3x the nfet
 
 * GATE DIVIDER
-* Cc against Cs and the quad gates passes 0.39 of vdd, 0.7 V pp at 1.8 V. Both MIM caps
-* move together at the cap corners, so only the quad gate share moves the ratio.
-xcc_p drive_p lo_out_p sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 ; Cc 0.18 pF
-xcs_p lo_out_p vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; Cs 0.2 pF
-xrb_p lo_out_p v_lob vss sky130_fd_pr__res_high_po_0p35 l=9 ; 10 kohm, 4.6 ns with the divider, about 20 mV droop per half period
-xcc_n drive_n lo_out_n sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 ; as p phase
-xcs_n lo_out_n vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; as p phase
+* Cc against Cs and the quad gates passes 0.38 of vdd, 0.69 V pp at 1.8 V at tt. The 96/0.5
+* switches put about 0.43 pF on each LO net, so the gates set most of the ratio and Cs only
+* trims it.
+xcc_p drive_p lo_out_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 ; Cc 0.3 pF
+xcs_p lo_out_p vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; Cs 0.1 pF
+xrb_p lo_out_p v_lob vss sky130_fd_pr__res_high_po_0p35 l=9 ; 10 kohm, 8 ns with the divider, about 10 mV droop per half period
+xcc_n drive_n lo_out_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 ; as p phase
+xcs_n lo_out_n vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; as p phase
 xrb_n lo_out_n v_lob vss sky130_fd_pr__res_high_po_0p35 l=9 ; as p phase
 
 .ends lo_buffer

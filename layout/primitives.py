@@ -178,10 +178,6 @@ def mos_island(d, x0, y0, length, finger, gates, regions, up, bus, ring_y, body=
     return x1
 
 
-def region_x(x0, length, index):
-    return x0 + 0.15 + index * (length + 0.3)
-
-
 def finger_row(d, x0, y0, length, finger, gates, regions, down, widths=None):
     """One diffusion of fingers with a gate bar below and above it.
 
