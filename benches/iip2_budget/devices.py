@@ -10,7 +10,7 @@ TRANSISTORS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 # (group, block, schematic instance names); every device of a listed block but mixer_bias must fall
 # in one group. Only the sinks of mixer_bias are taken, since its references feed both sides alike.
 GROUPS = [
-    ("RC pair", "lo_quad", r"xrc_[pn]"),
+    ("RC pair", "lo_quad", r"xrc_[pn]\d*"),
     ("quad switches", "lo_quad", r"xm[3-6]"),
     ("IF tuning capacitors", "lo_quad", r"xct_[pn]"),
     ("LO duty through the buffer", "lo_buffer", r"x\w+"),

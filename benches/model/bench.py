@@ -264,6 +264,16 @@ def measure():
     lo_error = max(abs(model_gains[level] - transistor_gains[level]) for level in model_gains)
 
     model_iip3 = two_tone_intercept(runs["model_two_tone"])
+
+    # MODEL P1DB
+    # A fit of a broken path can leave the model compressing at the lowest level. Its P1dB is then left out
+    # with the reason, so that the agreement figures, which show the break, still reach the rows.
+    try:
+        point = [("ip1db_dbm", compression_point(runs["model_p1db"]), 3)]
+    except MeasureError as error:
+        print(f"model: model P1dB left out: {error}", file=sys.stderr)
+        point = []
+
     return [
         ("gain_db", model_gains[0.0], 3),
         ("transistor_gain_db", transistor_gains[0.0], 3),
@@ -272,7 +282,7 @@ def measure():
         ("transistor_iip3_dbm", two_tone.iip3_dbm, 3),
         ("iip3_error_db", model_iip3 - two_tone.iip3_dbm, 3),
         ("lo_gain_error_db", lo_error, 3),
-        ("ip1db_dbm", compression_point(runs["model_p1db"]), 3),
+        *point,
         ("g1_ms", parameters["g1"] * 1e3, 4),
         ("g3_ma_per_v3", parameters["g3"] * 1e3, 4),
         ("i2_ma", parameters["i2"] * 1e3, 4),
