@@ -96,57 +96,69 @@ mismatch samples, and the table gives the larger of the two in magnitude.
      - Source
    * - Conversion gain (dB)
      - at least 6
-     - 9.76
-     - 11.45
-     - 7.52
-     - extracted; 9.63 at tt and 7.41 at ff_hot with resistance (``make rc``)
+     - 9.80
+     - 11.49
+     - 7.53
+     - extracted; 9.73 at tt and 7.44 at ff_hot with resistance (``make rc``)
    * - Conversion gain, stretch (dB)
      - at least 9 at tt
-     - 9.76
-     - 
-     - 
-     - extracted, met; 9.63 with resistance (``make rc``)
+     - 9.80
+     -
+     -
+     - extracted, met; 9.73 with resistance (``make rc``)
    * - Input P1dB (dBm)
      - at least -12 at tt
-     - -10.91
-     - -11.94
-     - -9.97
+     - -10.55
+     - -11.38
+     - -9.62
      - extracted; ss_cold and ff_hot in a stretch row (at least -12), met
    * - IIP3 (dBm)
      - at least -4
-     - 1.80
-     - 2.17
-     - 1.09
-     - model
+     - -0.86
+     - -1.67
+     - 0.00
+     - model; the whole transistor mixer gives -0.90, -1.65 and 0.05
    * - Model against transistors (dB)
      - within 1
-     - -0.008
-     - -0.014
-     - 0.001
+     - 0.005
+     - -0.003
+     - 0.013
      - model less extracted
+   * - IIP2, matched (dBm)
+     - at least +70 at tt (project)
+     - +79.69
+     -
+     -
+     - extracted
+   * - IIP2 under mismatch (dBm)
+     - +45 at 3 sigma at tt (project)
+     - +48.9
+     -
+     -
+     - extracted, 201.7 ppm at the pins, mean plus 3 sigma of 16 samples; +48.4 over 64 samples (``make iip2``)
    * - Sum-product rejection (dB)
      - at least 25
-     - 40.05
-     - 43.17
-     - 36.37
+     - 41.20
+     - 44.08
+     - 37.63
      - extracted
    * - Output offset, 3 sigma (mV)
      - within 30 at tt
-     - 12.7
-     - 
-     - 
-     - extracted; 11.3 on the schematic
+     - 5.6
+     -
+     -
+     - extracted; 4.5 on the schematic
    * - Supply current (mA)
      - at most 15 at tt
-     - 10.92
-     - 10.62
      - 11.41
+     - 11.07
+     - 11.91
      - extracted
    * - Quad load drop (V)
      - at most 0.4
      - 0.324
      - 0.362
-     - 0.284
+     - 0.282
      - extracted
    * - LO bias loop phase margin (deg)
      - at least 45
@@ -162,41 +174,41 @@ mismatch samples, and the table gives the larger of the two in magnitude.
      - extracted
    * - SSB noise figure, stretch (dB)
      - at most 16
-     - 15.99
-     - 15.40
-     - 16.87
-     - extracted, .noise estimate; met at tt and ss_cold, missed at ff_hot
+     - 16.69
+     - 15.91
+     - 17.79
+     - extracted, .noise estimate; met at ss_cold, missed at tt and ff_hot
 
 The noise figure is an estimate from ``.noise`` with the quad held in each of its states, because ngspice has no
-periodic noise analysis. On the schematic it is 15.57, 15.02 and 16.42 dB at tt, ss_cold and ff_hot, so ff_hot
-misses the stretch row in both views. On the core before rf_input was drawn, the RF pair, the quad sinks and
-switches and RE gave most of it (design report, "Noise"). That split was not rerun on the redrawn core.
+periodic noise analysis. On the schematic it is 16.10, 15.42 and 17.10 dB at tt, ss_cold and ff_hot. The 96/0.5
+quad switches that hold the IIP2 rows raised it by 0.5 to 0.9 dB (design report, "Noise").
 
-Only the extracted view signs off. ``make rc`` runs the mix bench at three cases in both views:
+Only the extracted view signs off. ``make rc`` runs the mix bench at three cases with each drawn cell in Magic's
+resistance view alone and with all of them:
 
 .. list-table:: Conversion gain, ``make rc`` (dB)
    :header-rows: 1
 
    * - Case
      - Extracted, capacitance only
-     - With resistance
+     - With resistance on every drawn cell
      - Difference
    * - tt
-     - 9.756
-     - 9.629
-     - -0.127
+     - 9.803
+     - 9.733
+     - -0.070
    * - ff_hot
-     - 7.521
-     - 7.413
-     - -0.108
+     - 7.534
+     - 7.438
+     - -0.096
    * - ff_hot, 1.62 V
-     - 7.099
-     - 6.979
-     - -0.120
+     - 7.207
+     - 7.063
+     - -0.144
 
 The with-resistance view keeps every case above the 6 dB row. rf_gm alone with resistance costs 0.30 dB of gain at
-tt in Magic's view (design report, "Resistance of the drawn rf_gm"). ss_cold and the other rows were not run
-with resistance.
+tt in Magic's view, and lo_quad alone gains 0.19 dB, most of it from Magic's reading of its gate fingers (design
+report, "Resistance of the drawn rf_gm"). ss_cold and the other rows were not run with resistance.
 
 Compression and intercept
 =========================
@@ -209,32 +221,31 @@ Compression and intercept
      - ss_cold
      - ff_hot
    * - Input P1dB, transistors, extracted (dBm)
-     - -10.91
-     - -11.94
-     - -9.97
-   * - Input P1dB, transistors, schematic (dBm)
-     - -11.55
-     - -12.53
-     - -10.46
-   * - Input P1dB, model (dBm)
      - -10.55
-     - -11.31
-     - -9.75
+     - -11.38
+     - -9.62
+   * - Input P1dB, transistors, schematic (dBm)
+     - -11.07
+     - -12.04
+     - -10.23
+   * - Input P1dB, model (dBm)
+     - -11.07
+     - -12.09
+     - -10.14
+   * - IIP3, transistors, extracted (dBm)
+     - -0.90
+     - -1.65
+     - 0.05
    * - IIP3, model (dBm)
-     - 1.80
-     - 2.17
-     - 1.09
+     - -0.86
+     - -1.67
+     - 0.00
 
 The extracted P1dB is from the signoff run, and the p1db bench in ``make datasheet`` gives the same figures
-(doc/gain_compression.png). The model's figures are from the model bench of the signoff run. P1dB sits 0.83 dB
-lower at tt than in the previous issue of this datasheet (-10.08 dBm) and 1.0 dB lower at ss_cold and ff_hot,
-with the gain nearly unchanged. The termination is now simulated at its full 50 ohm, and the earlier
-generic-poly termination was simulated at its 38.5 ohm body, so the earlier figure in available power was about
-0.8 dB optimistic.
-
-The two-tone of the whole transistor mixer at tt (two_tone bench in ``make datasheet``, tones at 1.90 and
-1.91 GHz at -30 and -25 dBm each, IM3 at 40 and 70 MHz over 200 ns) gives an IIP3 of -1.34 dBm on the worse side
-and -1.27 dBm on the other, extracted. That is 3.1 dB under the model's 1.80 dBm and 2.7 dB over the -4 dBm row.
+(doc/gain_compression.png). The IIP3 of the transistors is the two-tone of the whole mixer (tones at 1.90 and
+1.91 GHz, -25 dBm each, IM3 at 40 and 70 MHz over 200 ns) that the model bench of the signoff run makes at each
+corner, and the model's is the same two-tone on the fitted model. They agree within 0.05 dB. doc/two_tone.png is
+the two_tone bench of ``make datasheet`` at tt (-30 and -25 dBm a tone), which gives -0.92 dBm on the worse side.
 
 .. image:: gain_compression.png
 
@@ -243,9 +254,42 @@ and -1.27 dBm on the other, extracted. That is 3.1 dB under the model's 1.80 dBm
 Offset
 ======
 
-The systematic offset without mismatch is 0.015, 0.012 and 0.014 mV at tt, ss_cold and ff_hot (model bench of
-the signoff run). With mismatch, 30 samples at tt give -12.7 to 11.3 mV at 3 sigma about the mean on the extracted
-core (signoff run) and -11.3 to 10.5 mV on the schematic. System runs should take 12.7 mV.
+The systematic offset without mismatch is -0.048, -0.054 and -0.038 mV at tt, ss_cold and ff_hot (model bench of
+the signoff run). With mismatch, 30 samples at tt give -5.6 to 5.6 mV at 3 sigma about the mean on the extracted
+core (signoff run) and -4.5 to 4.3 mV on the schematic. System runs should take 5.6 mV.
+
+Second-order intercept
+======================
+
+Two blockers at 1.975 and 2.025 GHz, -25 dBm available each, put their second-order product on the 50 MHz IF
+(iip2 bench, extracted core, tt). The product is referred to the RF pins through the gain of the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - IIP2, matched circuit (dBm)
+     - +79.69
+     - signoff run
+   * - Bench floor (uV at the IF)
+     - 0.22
+     - matched run with tolerances 100 times tighter (``make iip2-budget``)
+   * - IIP2 under mismatch, mean plus 3 sigma of the product (dBm)
+     - +48.4 (214.0 ppm)
+     - ``make iip2``, 64 samples
+   * - IIP2 under mismatch, median and worst sample (dBm)
+     - +59.7, +47.7
+     - ``make iip2``, 64 samples
+   * - IIP2 under mismatch, mean plus 3 sigma (dBm)
+     - +48.9 (201.7 ppm)
+     - signoff run, 16 samples; the row holds +45 dBm (316.2 ppm)
+
+No sample of the 64 falls under +45 dBm and three fall under +50 dBm. The quad switches set the spread (design
+report, "IIP2 budget").
+
+.. image:: iip2_histogram.png
 
 Crossings
 =========
@@ -261,50 +305,52 @@ Crossings
      - Quad load drop (V)
      - Quad terminal voltage (V)
    * - ff, low, 85 C, 1.62 V
+     - 7.21
+     - 8.13
+     - 0.278
+     - 1.585
+   * - ss, high, 85 C, 1.62 V
+     - 9.04
+     - 10.02
+     - 0.383
+     - 1.597
+   * - tt, low, 85 C, 1.62 V
+     - 7.24
+     - 8.16
+     - 0.281
+     - 1.602
+   * - ff, low, -40 C, 1.98 V
+     - 10.08
+     - 10.81
+     - 0.267
+     - 1.912
+   * - ss, low, 85 C, 1.62 V
      - 7.10
      - 8.00
-     - 0.281
-     - 1.549
-   * - ss, high, 85 C, 1.62 V
-     - 9.63
-     - 10.55
-     - 0.381
-     - 1.592
-   * - tt, low, 85 C, 1.62 V
-     - 7.58
-     - 8.44
-     - 0.282
-     - 1.581
-   * - ff, low, -40 C, 1.98 V
-     - 10.07
-     - 10.79
-     - 0.270
-     - 1.873
-   * - ss, low, 85 C, 1.62 V
-     - 7.79
-     - 8.62
      - 0.283
-     - 1.599
+     - 1.608
    * - ss, low, -40 C, 1.98 V
-     - 9.64
-     - 10.37
-     - 0.271
-     - 1.931
+     - 9.65
+     - 10.36
+     - 0.270
+     - 1.945
    * - ff, high, 85 C, 1.62 V
-     - 8.77
-     - 9.84
+     - 9.26
+     - 10.27
      - 0.377
-     - 1.542
+     - 1.575
    * - ff, high, -40 C, 1.98 V
-     - 11.89
-     - 12.72
-     - 0.360
-     - 1.911
+     - 12.20
+     - 13.00
+     - 0.358
+     - 1.942
 
-The gain moves by at most 0.014 dB at -6 dBm of LO at every crossing, start-up settles within 240 ns and the LO
-bias loops keep at least 85.6 degrees. The lowest gain is at ff, low R and C, 85 C and 1.62 V, where ``make rc``
-gives 6.98 dB with resistance against 7.10 dB extracted. At ss, high R and C, -40 C and 1.98 V, the signoff run
-gives a quad terminal voltage of 1.952 V, 8 mV under the project's limit of 1.96 V.
+The gain moves by at most 0.010 dB at -6 dBm of LO at every crossing, start-up settles within 240 ns and the LO
+bias loops keep at least 84.6 degrees. The lowest gain is at ss, low R and C, 85 C and 1.62 V (7.10 dB extracted).
+At ff, low R and C, 85 C and 1.62 V ``make rc`` gives 7.06 dB with resistance against 7.21 dB extracted. The quad
+terminal voltage at start-up reads 1.951 V at ss, high R and C, -40 C and 1.98 V (signoff run) and 1.962 V at
+ss, low R and C, 85 C and 1.98 V (``make crossings``), 2 mV over the project's limit of 1.96 V, which is listed as
+open.
 
 .. image:: gain_lo_power.png
 
@@ -323,13 +369,15 @@ in the signoff run, and the model run of ``make datasheet`` gives the same fit:
    pre_osdi build/model/folded_mixer.osdi
    .endc
    ndut vdd 0 ibias rf_p rf_n lo_p lo_n if_p if_n mixer_model
-   .model mixer_model folded_mixer g1=11.61m g3=46.56m i2=0.5971m kc=444.4 vsw=0.1719
-   + fp1=160.8meg fp2=1.015g vos=14.9u vcm=0.770 rrf=118.0 crf=0.410p
-   + rlo=13.26k clo=6.35f rbias=8.21k idd=10.91m
+   .model mixer_model folded_mixer g1=11.47m g3=83.49m i2=0.5969m kc=453.2 tsw=6.35p vlim=14m
+   + fp1=139.6meg fp2=978.7meg vos=-48.1u vcm=0.770 rrf=117.2 crf=0.410p
+   + rlo=13.26k clo=6.35f rbias=8.21k idd=11.40m
 
-It computes v_if = Kc tanh(v_lo / Vsw) clip(G1 v_rf - G3 v_rf^3, I2) + Vos through poles at f1 and f2, from the
-differential pin voltages. The defaults in model/folded_mixer.va are this card. The fits at the three corners, by
-the model bench of the signoff run from block runs on the extracted core:
+It computes i_rf = G1 v_rf - G3 v_rf^3, each half held at or above -I2, switches it with w, where
+tsw w' + w = tanh(v_lo / vlim) is a limited LO, and passes Kc w (i_p - i_n) + Vos through poles at f1 and f2, from
+the differential pin voltages. G3 is fitted from the compression of the whole transistor mixer. The defaults in
+model/folded_mixer.va are this card. The fits at the three corners, by the model bench of the signoff run from
+runs on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -339,55 +387,54 @@ the model bench of the signoff run from block runs on the extracted core:
      - ss_cold
      - ff_hot
    * - g1 (mS)
-     - 11.61
-     - 12.66
-     - 10.30
+     - 11.47
+     - 12.53
+     - 10.16
    * - g3 (mA/V^3)
-     - 46.6
-     - 42.3
-     - 52.5
+     - 83.5
+     - 101.2
+     - 66.4
    * - i2 (mA)
      - 0.597
-     - 0.602
-     - 0.593
+     - 0.603
+     - 0.588
    * - kc (ohm)
-     - 444.4
-     - 509.9
-     - 379.5
-   * - vsw (mV)
-     - 171.9
-     - 197.7
-     - 153.7
+     - 453.2
+     - 518.9
+     - 385.9
+   * - tsw (ps)
+     - 6.35
+     - 8.20
+     - 6.27
    * - fp1, fp2 (MHz)
-     - 160.8, 1015
-     - 129.5, 834
-     - 204.5, 1268
+     - 139.6, 979
+     - 114.3, 805
+     - 176.0, 1223
    * - vos (mV)
-     - 0.015
-     - 0.012
-     - 0.014
+     - -0.048
+     - -0.054
+     - -0.038
    * - vcm (V)
      - 0.770
      - 0.476
-     - 1.066
+     - 1.068
    * - rrf (ohm), crf (pF)
-     - 118.0, 0.410
-     - 126.3, 0.361
-     - 110.2, 0.478
+     - 117.2, 0.410
+     - 125.4, 0.361
+     - 109.4, 0.479
    * - rlo (kohm), clo (fF)
      - 13.3, 6.4
      - 16.5, 4.2
      - 11.8, 7.1
    * - rbias (kohm), idd (mA)
-     - 8.21, 10.91
-     - 8.60, 10.61
-     - 7.89, 11.41
+     - 8.21, 11.40
+     - 8.60, 11.06
+     - 7.89, 11.90
 
-The model's tanh acts on the LO pin voltage with no limiting buffer in front of it, so its gain falls with the LO
-power. With the fit of the core before rf_input was drawn it fell by 0.56 dB at -6 dBm of LO, and that run was
-not repeated with this fit. The transistors move by at most 0.008 dB there (lo_margin bench, signoff run). Use the
-model at the nominal 0 dBm of LO. It holds no noise and no mismatch, and its offset is the systematic one, so
-system runs should add the 12.7 mV at 3 sigma above.
+Against the whole transistor mixer at the same corner the model's gain differs by 0.005, -0.003 and 0.013 dB,
+its IIP3 by 0.040, -0.021 and -0.045 dB, and its gain over -6, 0 and +6 dBm of LO by at most 0.010, 0.007 and
+0.015 dB. It holds no noise and no mismatch, and its offset is the systematic one, so system runs should add the
+5.6 mV at 3 sigma above and take the IIP2 under mismatch from the section above.
 
 Layout
 ======
@@ -398,7 +445,8 @@ rf_input holds the two 6 pF coupling pairs and the termination, three res_high_p
 stripes, mirrored about the cell's axis. In rf_gm the RF pair is four common-centroid quarters of 20 fingers of
 5.1 um, each in its own isolated p-well with dummy fingers, and every finger is fed from both ends. 2RE is twelve
 res_high_po stripes across the quarter boundaries, and each quarter carries one RT leg and one 2 pF CC plate. The
-quad pairs are cross-coupled in a common-centroid row. Each cell has zero DRC errors and an LVS match in its own
+quad pairs (96/0.5 switches) are cross-coupled in a common-centroid row, and each RC load is four res_high_po
+stripes interdigitated with the other's. Each cell has zero DRC errors and an LVS match in its own
 sign-off (``signoff run signoff/rf_input.toml``, ``signoff run signoff/rf_gm.toml`` and
 ``signoff run signoff/lo_quad.toml``), which also gives its own row. The schematic and with-resistance figures
 of the rows are from runs of the same benches in those views:
@@ -411,13 +459,13 @@ of the rows are from runs of the same benches in those views:
      - ss_cold
      - ff_hot
    * - rf_input, input return loss (dB), extracted
-     - 12.47
-     - 12.59
-     - 11.77
+     - 11.31
+     - 11.43
+     - 10.76
    * - rf_input, schematic / with resistance
-     - 13.01 / 12.42
-     - 13.18 / 12.43
-     - 12.19 / 11.87
+     - 11.77 / 11.26
+     - 11.94 / 11.31
+     - 11.13 / 10.83
    * - rf_gm, gm (mS), extracted
      - 11.63
      - 12.20
@@ -427,6 +475,13 @@ of the rows are from runs of the same benches in those views:
      - 12.85 / 11.81
      - 11.21 / 10.28
    * - lo_quad, transimpedance (ohm), extracted
-     - 301
-     - 327
-     - 270
+     - 287
+     - 313
+     - 255
+   * - lo_quad, schematic / with resistance
+     - 296 / 300
+     - 322 / 326
+     - 263 / 267
+
+rf_input's row is taken into the extracted rf_gm's gate input at 1.9 GHz (425 fF with 1982 ohm on g_p, 419 fF with
+2534 ohm on g_n at tt).

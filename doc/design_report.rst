@@ -191,13 +191,13 @@ Node voltages with the LO running and RF idle, averaged or taken as extremes ove
      - 1.23
      - 1.11
    * - Quad gate high, low
-     - 1.53, 0.83 (1.25)
-     - 1.57, 0.88 (1.28)
-     - 1.49, 0.76 (1.27)
+     - 1.52, 0.81 (1.25)
+     - 1.56, 0.84 (1.28)
+     - 1.50, 0.79 (1.27)
    * - Quad source, highest and lowest over the LO cycle
-     - 0.66, 0.58 (0.75)
-     - 0.61, 0.51 (0.60)
-     - 0.72, 0.65 (0.85)
+     - 0.62, 0.51 (0.75)
+     - 0.61, 0.47 (0.60)
+     - 0.64, 0.54 (0.85)
    * - Quad drain
      - 1.47 (1.48)
      - 1.25 (1.26)
@@ -207,14 +207,16 @@ Node voltages with the LO running and RF idle, averaged or taken as extremes ove
      - 0.47 (0.46)
      - 1.07 (1.25)
    * - Supply current (mA)
-     - 10.9
-     - 10.6
      - 11.4
+     - 11.1
+     - 11.9
 
 The gate-side levels sit above the plan, because the kit's nfet_01v8 needs about 0.8 V of Vgs where the plan took
 0.5 V. The v_lob replica now drops 0.35 V over a switch's Vgs, so the quad source stays at 0.50 V or more in the
-LO crossings at ss_cold (0.41 V in the first cut), and the gate high reaches 1.57 V, above the plan's 1.4 V. The
-quad keeps 0.64 V of Vds at ss_cold, and its largest terminal voltage is held by the quad_terminal_voltage rows.
+LO crossings at ss_cold with the 48/0.15 switches (0.41 V in the first cut). The 96/0.5 switches need more Vgs
+from the same replica, so the source dips to 0.47 V there, and the gate high reaches 1.56 V, above the plan's
+1.4 V. The quad keeps 0.64 V of Vds at ss_cold, and its largest terminal voltage is held by the
+quad_terminal_voltage rows.
 
 Gain over the ranges
 ====================
@@ -312,76 +314,78 @@ gave:
      - settling (ns)
      - loop margin (deg)
    * - ff, low, 85 C, 1.62 V
-     - 7.10
-     - 8.00
-     - 0.281
-     - 0.009
-     - 1.549
+     - 7.21
+     - 8.13
+     - 0.278
+     - 0.005
+     - 1.585
      - 159
      - 92.1
    * - ss, high, 85 C, 1.62 V
-     - 9.62
-     - 10.55
-     - 0.381
-     - 0.008
-     - 1.592
+     - 9.04
+     - 10.02
+     - 0.383
+     - 0.004
+     - 1.597
      - 240
-     - 91.5
+     - 86.8
    * - tt, low, 85 C, 1.62 V
-     - 7.58
-     - 8.44
-     - 0.282
-     - 0.014
-     - 1.581
+     - 7.24
+     - 8.16
+     - 0.281
+     - 0.008
+     - 1.602
      - 161
      - 88.0
    * - ff, low, -40 C, 1.98 V
-     - 10.07
-     - 10.79
-     - 0.270
-     - 0.005
-     - 1.873
+     - 10.08
+     - 10.81
+     - 0.267
+     - 0.004
+     - 1.912
      - 154
      - 94.7
    * - ss, low, 85 C, 1.62 V
-     - 7.79
-     - 8.62
+     - 7.10
+     - 8.00
      - 0.283
-     - 0.014
-     - 1.599
+     - 0.010
+     - 1.608
      - 162
-     - 90.0
+     - 84.6
    * - ss, low, -40 C, 1.98 V
-     - 9.64
-     - 10.37
-     - 0.271
-     - 0.008
-     - 1.931
+     - 9.65
+     - 10.36
+     - 0.270
+     - 0.005
+     - 1.945
      - 158
      - 85.6
    * - ff, high, 85 C, 1.62 V
-     - 8.77
-     - 9.84
+     - 9.26
+     - 10.27
      - 0.377
-     - 0.008
-     - 1.542
+     - 0.003
+     - 1.575
      - 237
      - 93.5
    * - ff, high, -40 C, 1.98 V
-     - 11.89
-     - 12.72
-     - 0.360
-     - 0.004
-     - 1.911
+     - 12.20
+     - 13.00
+     - 0.358
+     - 0.002
+     - 1.942
      - 231
-     - 95.3
+     - 95.4
 
-No crossing misses a locked row or a row of the project's own. The stretch gain row (9 dB, typical only) is
-printed as missed at four crossings (three of them on the schematic too), where it does not apply. The LO gate
-swing stays between 0.61 and 0.79 V peak
-to peak, the 20 to 80 percent edges under 47 ps and the duty error under 1.2 percent (lo_drive). lo_drive's own
-quad_vmax_v reads 1.98 V at the 1.98 V crossings, because its stand-alone quad has no current and its drains sit
-at vdd against the bulk.
+The table is the run on the 96/0.5 quad. The lowest gain is now 7.10 dB at ss, low R and C, 85 C and 1.62 V,
+0.7 dB under the 48/0.15 quad's figure there, where ff, low R and C, 85 C and 1.62 V (the row of the project's
+own) gained 0.1 dB. One row of the project's own is missed at a crossing: the quad terminal voltage at start-up,
+judged with vdd = 1.98 V at ss, low R and C and 85 C, reads 1.962 V against 1.96 V, 2 mV over. It is listed in
+signoff/pending. The stretch gain row (9 dB, typical only) is printed as missed at three crossings, where it does
+not apply. The LO gate swing stays between 0.54 and 0.84 V peak to peak, the 20 to 80 percent edges under 74 ps
+and the duty error under 1.2 percent (lo_drive). lo_drive's own quad_vmax_v reads up to 2.03 V at the 1.98 V
+crossings, because its stand-alone quad has no current and its drains sit at vdd against the bulk.
 
 Three crossings are kept as rows of signoff/mixer.toml: conversion gain at ff_hot with vdd = 1.62 V, the quad
 load drop at ss_cold with temp = 85 C (at most 0.39 V), and the quad terminal voltage at ff_hot with
@@ -453,9 +457,14 @@ against the 100 ohm source). Referred to the pin voltage, compression is nearly 
 Noise
 =====
 
-The noise bench gives 15.99, 15.40 and 16.87 dB at tt, ss_cold and ff_hot on the extracted core with rf_input
-drawn and rf_gm redrawn (signoff run), against the 16 dB stretch row, so the row is met at tt and ss_cold and
-missed at ff_hot. The first drawn core gave 17.00, 16.37 and 17.83 dB. We put the 1 dB down to the
+The noise bench gives 16.69, 15.91 and 17.79 dB at tt, ss_cold and ff_hot on the extracted core (signoff run),
+against the 16 dB stretch row, so the row is met at ss_cold only. With the 48/0.15 quad switches that stood before
+the IIP2 budget it gave 15.99, 15.40 and 16.87 dB, and the schematic moves by the same 0.5 to 0.7 dB (15.57 to
+16.10 dB at tt). The longer switches take a smaller share of the RF current against RT (lo_quad's transimpedance
+fell by 5 percent), and the bench's own gain estimate falls with it (10.64 against 11.26 dB at tt on the
+schematic). We kept the switches, because they hold the
+IIP2 rows, which gate, and the noise row is a stretch row. The first drawn core gave 17.00, 16.37 and
+17.83 dB. We put the 1 dB down to the
 termination's full 50 ohm, which matches the source better, and the redrawn pair. The two were not run apart. The
 split below was made on that first drawn core and was not rerun. We split the first drawn core's figure by device
 with the kit's per-device output of ``.noise`` on the bench's own
@@ -643,34 +652,533 @@ terminate it outside the IP. From -12 to +6 dBm of available LO the gain moves b
 three corners, and tt and ff_hot hold within 0.04 dB down to -24 dBm (``make datasheet``, doc/gain_lo_power.png).
 ss_cold holds within 0.03 dB down to -16 dBm, and at -20 dBm its LO chain stops (-35.8 dB of gain).
 
+Second-order intercept
+======================
+
+Two blockers 50 MHz apart, at 1.975 and 2.025 GHz and -25 dBm available each, put their second-order product on
+the 50 MHz IF. The iip2 bench (benches/iip2.sp) runs the wanted tone alone at -30 dBm and then the two blockers
+alone, in one deck. Every tone and product lies on the 25 MHz grid, so a 40 ns window holds whole periods of all
+of them. The first run gives the gain at 50 MHz, and the product of the second is referred to the RF pins through
+it:
+
+   IIP2 = P_blocker + 20 log10(v_blocker / v_im2,in)
+
+where v_blocker is one blocker's differential amplitude at the pins and v_im2,in the product at the IF over the
+gain. The bench prints the intercept, the input-referred product in ppm of the blocker amplitude (iip2.im2_ppm),
+and the product's amplitude and phase at the IF. +45 dBm is 316.2 ppm and +50 dBm is 177.8 ppm.
+
+The blockers' switch-on leaves a slow tail at the IF, so their window runs from 80 to 120 ns. The tolerances
+(reltol 1e-3, vntol 1 uV, abstol 1 pA) and the 5 ps step are set for a product near 10 uV at the IF. The bench's
+floor is the phasor difference of the matched circuit between these tolerances and tolerances 100 times tighter
+(the deck's tol_scale at 0.01), which ``make iip2-budget`` runs beside its table.
+
+.. list-table:: Matched circuit at tt, extracted core (make iip2-budget)
+   :header-rows: 1
+
+   * - Tolerances
+     - Product at the IF
+     - IIP2 (dBm)
+   * - default
+     - 0.470 uV at 86.4 deg
+     - +79.69
+   * - 100 times tighter
+     - 0.688 uV at 82.6 deg
+     - +76.4
+
+The floor, 0.22 uV, lies 41 dB under the 25 uV at the IF that +45 dBm gives (316 ppm of the 26.1 mV
+blocker amplitude at the pins, times the 9.80 dB gain). The matched schematic gives +79.68 dBm. The matched
+product, 5.8 ppm, comes from the circuit's own small asymmetries and the simulator together, and lies 35 dB under
+the row's value. The iip2_matched row (at least +70 dBm) keeps it there.
+
+Under mismatch the product is a sum of small Gaussian phasors, one for each device, so its amplitude is
+Rayleigh-distributed and a single sample decides little. The im2_mismatch row therefore holds the mean plus three
+standard deviations of iip2.im2_ppm over 16 samples at tt to 316.2 ppm (+45 dBm), a stretch row holds it to
+177.8 ppm (+50 dBm), and the worst sample's intercept is printed beside them. Each newly drawn leaf renumbers the
+devices and so redraws every fixed-seed sample, which is a further reason to hold a statistic.
+
+.. list-table:: IIP2 under mismatch at tt, extracted core
+   :header-rows: 1
+
+   * - Run
+     - Mean plus 3 sigma (ppm)
+     - IIP2 at that figure (dBm)
+     - Median, worst sample (dBm)
+   * - signoff run, 16 samples
+     - 201.7
+     - +48.9
+     - +61.27, +49.26
+   * - ``make iip2``, 64 samples
+     - 214.0
+     - +48.4
+     - +59.69, +47.68
+   * - 48/0.15 quad before this step, 16 samples
+     - 948.3
+     - +35.5
+     - +45.6, +37.71
+
+No sample of the 64 falls under +45 dBm and three fall under +50 dBm (doc/iip2_histogram.png, drawn by
+``doc/iip2_histogram.py`` from the run). The 3-sigma figures of the 16- and 64-sample runs agree within
+6 percent, and the stretch row at +50 dBm is missed by both.
+
+.. image:: iip2_histogram.png
+
+IIP2 budget
+===========
+
+Each share below is the complex difference of the 50 MHz phasor from the matched run's, for one device moved by
+3 sigma each way in a copy of the iip2 deck, scaled to one sigma. The sigma is the kit's own mismatch figure for
+that device's size (sigma of Vt over the square root of the gate area for a transistor, the head and body terms for
+a poly resistor, the area term for a MIM capacitor), checked against 400 copies of the device in a mismatch run.
+The kit draws no beta mismatch for these transistors. The devices of a group and the groups are added in power,
+and a group under the simulator's floor plus 20 dB is reported as under the floor. Devices that feed both sides
+alike, as the bias references, have no share. ``make iip2-budget`` runs the table on the extracted core and then
+on the schematic, each beside a 16-sample mismatch run of the same view (benches/iip2_budget/run.py).
+
+The first tables come from the same run on the mixer as it stood before this step: 48/0.15 quad switches and one
+res_high_po stripe (5.73 by 8.3 um) for each RC load.
+
+.. list-table:: IIP2 budget at tt with the 48/0.15 quad, extracted core, one sigma
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Share (uV at the IF)
+     - Share (ppm at the pins)
+     - Phase (deg)
+   * - RC pair
+     - 2/2
+     - 4.463
+     - 55.48
+     - 13
+   * - quad switches
+     - 4/4
+     - 23.553
+     - 292.80
+     - -26
+   * - IF tuning capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - LO duty through the buffer
+     - 0/34
+     - under the floor
+     - under the floor
+     -
+   * - RF pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - RT and RE
+     - 0/3
+     - under the floor
+     - under the floor
+     -
+   * - coupling capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - followers
+     - 0/8
+     - under the floor
+     - under the floor
+     -
+   * - bias sinks
+     - 0/12
+     - under the floor
+     - under the floor
+     -
+   * - rf_input
+     - 0/4
+     - under the floor
+     - under the floor
+     -
+   * - Sum in power
+     -
+     - 23.972
+     - 298.01
+     -
+   * - 16 mismatch samples, rms about the matched phasor
+     -
+     - 29.680
+     - 368.97
+     -
+   * - 16 mismatch samples, mean and sigma
+     -
+     - 24.599 +- 17.002
+     - 308.5 +- 213.3
+     -
+   * - Floor (matched run, tol_scale 1 against 0.01)
+     -
+     - 0.1075
+     - 1.336
+     -
+
+.. list-table:: IIP2 budget at tt with the 48/0.15 quad, schematic, one sigma
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Share (uV at the IF)
+     - Share (ppm at the pins)
+     - Phase (deg)
+   * - RC pair
+     - 2/2
+     - 5.397
+     - 60.39
+     - 17
+   * - quad switches
+     - 4/4
+     - 22.352
+     - 250.10
+     - -25
+   * - IF tuning capacitors
+     - 2/2
+     - 0.077
+     - 0.87
+     - -52
+   * - LO duty through the buffer
+     - 0/34
+     - under the floor
+     - under the floor
+     -
+   * - RF pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - RT and RE
+     - 0/3
+     - under the floor
+     - under the floor
+     -
+   * - coupling capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - followers
+     - 8/8
+     - 0.540
+     - 6.04
+     - -59
+   * - bias sinks
+     - 4/12
+     - 0.207
+     - 2.32
+     - -1
+   * - rf_input
+     - 0/4
+     - under the floor
+     - under the floor
+     -
+   * - Sum in power
+     -
+     - 23.002
+     - 257.37
+     -
+   * - 16 mismatch samples, rms about the matched phasor
+     -
+     - 24.980
+     - 279.50
+     -
+   * - 16 mismatch samples, mean and sigma
+     -
+     - 21.317 +- 13.469
+     - 239.2 +- 151.3
+     -
+   * - Floor (matched run, tol_scale 1 against 0.01)
+     -
+     - 0.0020
+     - 0.022
+     -
+
+The quad switches carry 94 to 98 percent of the power on both views, and the RC pair the rest. The drawing does
+not set the spread, since the schematic gives the same split and nearly the same sum. Every other group is under
+the floor extracted and under 6 ppm on the schematic, for these reasons:
+
+- A low-frequency current that enters the quad differentially is chopped up to the LO frequency and never
+  reaches the IF. This covers the RF pair, RT, RE, the folding capacitors and rf_input.
+- lo_p drives M3 in one pair and M6 in the other, so a duty error of the LO buffer moves the two pairs' splits
+  in opposite directions and cancels at the output. Each buffer device stays under 0.2 uV.
+- A Vt step in one switch unbalances only its own pair, and nothing cancels it.
+
+Study runs on copies of the budget's extracted deck at tt, outside the sign-off and with scripts that are not
+part of the project, showed how the switches make the product (the blockers alone, one switch moved by 5.68 mV,
+3 sigma of the 48/0.15 device):
+
+- A 28 percent larger LO swing at the quad gates (Cs from 0.2 to 0.1 pF) moved the product by under 1 percent, and
+  so did 0.1 V more or less on the quad gate bias. The product does not come from the shift of the LO crossings.
+- With the switch moved, the quad source node carries an LO-frequency square wave of the Vt step (1.9 mV at
+  1.85 GHz), and sidebands at the LO plus and minus 50 MHz appear beside it (10 uV each), which the quad commutates
+  onto the IF. We read this as the on switch's 1/gm, which bends with the blockers' current, modulating that square
+  wave. The product scales with the Vt step, and it falls as the switch moves toward strong inversion.
+
+The switch size was swept on the same netlist. The share column is the product for 3 sigma of each size's own
+Vt, referred to the pins through that size's gain, against today's.
+
+.. list-table:: Quad switch size against its IM2 share, copies of the extracted netlist at tt
+   :header-rows: 1
+
+   * - Switch (8 fingers)
+     - Gain (dB)
+     - Product for 5.68 mV (uV)
+     - Share at the pins (dB)
+   * - 48/0.15 (drawn before)
+     - 9.756
+     - 35.2
+     - 0
+   * - 48/0.3
+     - 9.783
+     - 30.1
+     - -4.4
+   * - 96/0.3
+     - 10.647
+     - 43.8
+     - -5.0
+   * - 96/0.4
+     - 10.106
+     - 36.0
+     - -7.4
+   * - 144/0.45
+     - 9.943
+     - 40.4
+     - -8.5
+   * - 96/0.5, divider resized
+     - 9.800
+     - 26.2
+     - -10.9
+   * - 48/0.5
+     - 8.490
+     - 16.8
+     - -10.4
+
+96/0.5 keeps the gain and cuts the quad's share by 10.9 dB. Its gates, about 0.43 pF a net, would halve the LO swing
+behind the old divider, so lo_buffer's Cc grew from 0.18 to 0.3 pF and Cs fell from 0.2 to 0.1 pF, which keeps
+0.69 V peak to peak at the gates (lo_drive at tt). A larger swing raised the matched product (14.9 ppm at
+0.81 V peak to peak), so the divider was not taken further. The gate edges (20 to 80 percent) are 50, 80 and
+39 ps at tt, ss_cold and ff_hot (lo_drive), against under 47 ps before, and the gain moves by at most 0.005 dB at
+-6 dBm of LO.
+
+With the switches reduced, four mismatch samples rerun with RC held at its nominal value showed the RC pair
+at about half the remainder. Its head term dominates: the kit gives the res_high_po head 6.3 percent over the
+square root of its width, about 4 percent of the head's 59 ohm, against 0.4 percent for the 485 ohm body. Each
+load is now four stripes of 37.05 um in parallel, drawn in one interdigitated row (p n n p p n n p between two
+dummies), which averages four heads and spreads the body over four times the area. A first version of the three
+changes (Cc at 0.36 pF, stripes of 36.2 um) took the schematic's 16-sample figure from 693.2 to 172.7 ppm at
+3 sigma before the cell was redrawn.
+
+The tables after the redraw:
+
+.. list-table:: IIP2 budget at tt, 96/0.5 quad and four-stripe RC, extracted core, one sigma (make iip2-budget)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Share (uV at the IF)
+     - Share (ppm at the pins)
+     - Phase (deg)
+   * - RC pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - quad switches
+     - 4/4
+     - 5.181
+     - 64.19
+     - -33
+   * - IF tuning capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - LO duty through the buffer
+     - 0/34
+     - under the floor
+     - under the floor
+     -
+   * - RF pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - RT and RE
+     - 0/3
+     - under the floor
+     - under the floor
+     -
+   * - coupling capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - followers
+     - 0/8
+     - under the floor
+     - under the floor
+     -
+   * - bias sinks
+     - 0/12
+     - under the floor
+     - under the floor
+     -
+   * - rf_input
+     - 0/4
+     - under the floor
+     - under the floor
+     -
+   * - Sum in power
+     -
+     - 5.181
+     - 64.19
+     -
+   * - 16 mismatch samples, rms about the matched phasor
+     -
+     - 5.937
+     - 73.56
+     -
+   * - 16 mismatch samples, mean and sigma
+     -
+     - 4.819 +- 3.787
+     - 60.2 +- 47.2
+     -
+   * - Floor (matched run, tol_scale 1 against 0.01)
+     -
+     - 0.2212
+     - 2.741
+     -
+
+.. list-table:: IIP2 budget at tt, 96/0.5 quad and four-stripe RC, schematic, one sigma (make iip2-budget)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Share (uV at the IF)
+     - Share (ppm at the pins)
+     - Phase (deg)
+   * - RC pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - quad switches
+     - 4/4
+     - 5.508
+     - 61.61
+     - -32
+   * - IF tuning capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - LO duty through the buffer
+     - 0/34
+     - under the floor
+     - under the floor
+     -
+   * - RF pair
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - RT and RE
+     - 0/3
+     - under the floor
+     - under the floor
+     -
+   * - coupling capacitors
+     - 0/2
+     - under the floor
+     - under the floor
+     -
+   * - followers
+     - 0/8
+     - under the floor
+     - under the floor
+     -
+   * - bias sinks
+     - 0/12
+     - under the floor
+     - under the floor
+     -
+   * - rf_input
+     - 0/4
+     - under the floor
+     - under the floor
+     -
+   * - Sum in power
+     -
+     - 5.508
+     - 61.61
+     -
+   * - 16 mismatch samples, rms about the matched phasor
+     -
+     - 6.598
+     - 73.79
+     -
+   * - 16 mismatch samples, mean and sigma
+     -
+     - 5.643 +- 3.455
+     - 63.4 +- 38.9
+     -
+   * - Floor (matched run, tol_scale 1 against 0.01)
+     -
+     - 0.1451
+     - 1.623
+     -
+
+The quad switches still hold the whole budget, now 64 ppm at one sigma extracted and 62 ppm on the schematic,
+13 dB under the 48/0.15 switches' 293 and 250 ppm. Every other group, the RC pair included, lies under the floor
+plus 20 dB, and together they add 1.2 uV extracted and 1.4 uV on the schematic in power. The budget's sum is 1.2 dB
+(extracted) and 1.6 dB (schematic) under the samples' rms distance from the matched phasor, near the edge of what
+16 samples can tell. The two views' shares at the pins agree within 0.4 dB, so the drawing does not set the
+spread. Further area or length in the switches would
+cut the share again, but 96/0.6 costs 1 dB of gain and the noise row already moved by 0.7 dB, so the stretch row
+at +50 dBm stays open (signoff/pending).
+
+
 Behavioural model
 =================
 
-model/folded_mixer.va computes v_if = Kc tanh(v_lo / Vsw) clip(G1 v_rf - G3 v_rf^3, I2) + Vos and passes it
-through two real poles. v_rf and v_lo are the differential pin voltages, and each half of the RF current is held
-at or above -I2, because a side's quad current can fall to zero but not below. The pins carry the fitted input
-admittances, the bias pin a resistance and the supply a constant current, so the model drops into the
-transistor fixture in place of the top level.
+model/folded_mixer.va computes
 
-The model bench (``benches/model/bench.py``, a command bench) fits every corner from its own block runs on the
-extracted core. Its fixture (benches/model/blocks.spice) joins the five blocks with their p-well junction
+- i_rf = G1 v_rf - G3 v_rf^3, each half of it held at or above -I2, because a side's quad current can fall to
+  zero but not below;
+- tsw w' + w = tanh(v_lo / vlim), the switching function of a limited LO;
+- v_if = (Kc w (i_p - i_n) + Vos) through two real poles at f1 and f2, about vcm.
+
+v_rf and v_lo are the differential pin voltages. The LO buffer limits, so w is a square of unit height whose
+edges are the buffer's (tsw) and not the LO's slope, and vlim (14 mV) only rounds the limiter for the solver, 30 dB
+under the LO pin amplitude at -6 dBm. The pins carry the fitted input admittances, the bias pin a resistance and
+the supply a constant current, so the model drops into the transistor fixture in place of the top level.
+
+The model bench (``benches/model/bench.py``, a command bench) fits every corner from its own runs on the
+extracted core. Its block fixture (benches/model/blocks.spice) joins the five blocks with their p-well junction
 estimates but without the top level's routes, so that its comparison also checks the top level.
 
 - **IF path.** The LO runs at 0 dBm and the RF is idle, and seven 10 uA differential tones from 50 MHz to 1.5 GHz
-  are injected into the quad drains. |Z| gives Z0, f1 and f2 by a linear fit of 1/|Z|^2. The same run gives the
+  are injected into the quad drains. ``|Z|`` gives Z0, f1 and f2 by a linear fit of ``1/|Z|^2``. The same run gives the
   mean drain voltages, the output common mode, the supply current and the bias pin voltage.
 - **Front end.** The quad drains and the follower gates are held at those mean drain voltages, and ammeters sit in
-  the quad source lines. Six RF levels from -30 to -8 dBm give the 1.9 GHz quad current against the RF pin voltage.
-  I2 is the mean quad current of a side, and G1 and G3 are the clipped cubic whose fundamental follows the sweep
-  best in dB.
-- **Switching.** At -30 dBm, tanh(v_lo(t - delay) / Vsw) times the quad current is fitted to the commutated current
-  in the holding sources by least squares, which sets Vsw. The share of the RF current that reaches the IF is then
-  read at 50 MHz, and Kc is that share over tanh's own, times Z0.
+  the quad source lines. One run at -30 dBm gives the small-signal transconductance, I2 (the mean quad current of
+  a side) and the port admittances.
+- **Third order.** The whole transistor mixer (benches/model/whole.sp) runs at -30, -18 and -14 dBm with 0 dBm of
+  LO, and G3 is the clipped cubic whose compression follows that of the 50 MHz output, with G1 set by the lowest
+  level. The third order of the RF pair alone left out what the quad and the followers add.
+- **Switching.** At -30 dBm, the limited-LO function times the quad current is fitted to the commutated current in
+  the holding sources, which sets tsw. The share of the RF current that reaches the IF is then read at 50 MHz, and
+  Kc is that share over the function's own, times Z0.
 - **Offset.** Vos is the offset deck's figure without mismatch.
 
-The bench then runs the mix deck on the whole transistor mixer and the model at -30 dBm, a two-tone on the model
-(1.90 and 1.91 GHz at -30 and -25 dBm a tone, IM3 at 40 and 70 MHz over 200 ns) and the model through the
-eight levels of the p1db bench.
+The same whole-mixer deck runs the mix tone at -6 and +6 dBm of LO and a two-tone at 1.90 and 1.91 GHz (-25 dBm
+a tone, IM3 at 40 and 70 MHz over 200 ns). The model then runs the mix deck at -6, 0 and +6 dBm of LO, the same
+two-tone and the eight levels of the p1db bench. The bench prints the gain error at 0 dBm (model_agreement), the
+IIP3 error (model_iip3_error, within 1 dB) and the largest gain error over the three LO levels
+(model_lo_gain_error, at most 0.2 dB). It takes about 4.3 minutes a corner on one core, 3 of them in the
+transistor runs.
 
 .. list-table:: Model bench, extracted core (signoff run)
    :header-rows: 1
@@ -679,58 +1187,62 @@ eight levels of the p1db bench.
      - tt
      - ss_cold
      - ff_hot
-   * - Transistor gain (dB)
-     - 9.756
-     - 11.453
-     - 7.521
-   * - Model gain (dB)
-     - 9.748
-     - 11.439
-     - 7.522
+   * - Transistor gain, model gain (dB)
+     - 9.803, 9.808
+     - 11.493, 11.490
+     - 7.534, 7.547
    * - Model less transistors (dB)
-     - -0.008
-     - -0.014
-     - 0.001
-   * - Model IIP3 (dBm)
-     - 1.80
-     - 2.17
-     - 1.09
-   * - Model P1dB, transistor P1dB (dBm)
-     - -10.55, -10.91
-     - -11.31, -11.94
-     - -9.75, -9.97
-   * - G1 (mS), G3 (mA/V^3), I2 (mA)
-     - 11.61, 46.6, 0.597
-     - 12.66, 42.3, 0.602
-     - 10.30, 52.5, 0.593
-   * - Kc (ohm), Vsw (mV)
-     - 444.4, 171.9
-     - 509.9, 197.7
-     - 379.5, 153.7
-   * - f1, f2 (MHz)
-     - 160.8, 1015
-     - 129.5, 834
-     - 204.5, 1268
-   * - Vos (mV)
-     - 0.015
+     - 0.005
+     - -0.003
      - 0.013
-     - 0.014
+   * - Transistor IIP3, model IIP3 (dBm)
+     - -0.896, -0.856
+     - -1.651, -1.672
+     - 0.049, 0.004
+   * - Model less transistors, IIP3 (dB)
+     - 0.040
+     - -0.021
+     - -0.045
+   * - Largest gain error over -6, 0 and +6 dBm of LO (dB)
+     - 0.010
+     - 0.007
+     - 0.015
+   * - Model P1dB, transistor P1dB (dBm)
+     - -11.07, -10.55
+     - -12.09, -11.38
+     - -10.14, -9.62
+   * - G1 (mS), G3 (mA/V^3), I2 (mA)
+     - 11.47, 83.5, 0.597
+     - 12.53, 101.2, 0.603
+     - 10.16, 66.4, 0.588
+   * - Kc (ohm), tsw (ps)
+     - 453.2, 6.35
+     - 518.9, 8.20
+     - 385.9, 6.27
+   * - f1, f2 (MHz)
+     - 139.6, 979
+     - 114.3, 805
+     - 176.0, 1223
+   * - Vos (mV)
+     - -0.048
+     - -0.054
+     - -0.038
 
-The error stays within 0.02 dB at every corner, against the 0.5 dB we aimed at, and the model's P1dB is within
-0.65 dB of the transistors'. The two-tone of the whole transistor mixer at tt (``make datasheet``, two_tone run)
-gives an IIP3 of -1.34 dBm, 3.1 dB under the model's 1.80 dBm, and both clear the -4 dBm row. The first drawn core
-gave -0.37 against 1.49 dBm. The defaults in ``model/folded_mixer.va`` are the tt fit above. The model's cubic is fitted to
-single-tone compression and has no memory. Where the two-tone difference comes from was not traced.
+The model's IIP3 now sits within 0.05 dB of the whole transistor mixer's at every corner. Before the third order
+was taken from the whole path, the model read 1.80 dBm against -1.34 dBm at tt (3.1 dB high). Its gain holds
+within 0.015 dB of the transistors' from -6 to +6 dBm of LO, where the tanh of the pin voltage lost 0.56 dB at
+-6 dBm. The model's P1dB lies 0.5 to 0.7 dB under the transistors'. Its cubic is fitted from -30 to -14 dBm,
+and P1dB lies beyond that span. The defaults in ``model/folded_mixer.va`` are the tt fit above.
 
-The first IF path fit took |Z| from an AC run at the LO's idle point, where all four switches conduct. The model
+When a fit of a broken path leaves the model compressing at its lowest level, as the planted fault on the quad
+source routes does, the bench leaves out the model's P1dB with the reason and still prints the agreement figures,
+which show the break.
+
+The first IF path fit took ``|Z|`` from an AC run at the LO's idle point, where all four switches conduct. The model
 then read 1.27 dB under the transistors at tt, because the drain impedance with the LO switching is 0.9 dB higher
 (404 against 365 ohm at 50 MHz). The fit now injects its tones with the LO running. The share of the RF current
 that reaches the IF is also taken at 50 MHz, and not from the fit of the whole commutated waveform, which weighs
 the sum products and read 0.5 dB low.
-
-The model's tanh acts on the LO pin voltage, with no limiting buffer in front of it, so its gain falls with the LO
-power (-0.56 dB at -6 dBm) where the transistor mixer's holds within 0.011 dB. It is valid at the nominal 0 dBm
-of LO.
 
 The drawn core
 ==============
@@ -738,7 +1250,7 @@ The drawn core
 Three leaves are drawn with gdstk, one short script a cell on a shared module of drawing primitives
 (``layout/primitives.py``: MOS rows with their contacts and gate bars, tap rings, resistor stripes, MIM plates,
 metal stacks). ``layout/rf_input.py`` draws rf_input (159.2 x 51.2 um), ``layout/rf_gm.py`` rf_gm
-(102.1 x 122.0 um) and ``layout/lo_quad.py`` lo_quad (57.0 x 56.6 um). ``layout/plot.py`` draws
+(102.1 x 122.0 um) and ``layout/lo_quad.py`` lo_quad (71.9 x 91.4 um). ``layout/plot.py`` draws
 ``doc/layout.png`` from the GDS.
 
 - rf_input holds the two 6 pF coupling pairs and the termination, mirrored about the cell's axis. The
@@ -756,12 +1268,16 @@ metal stacks). ``layout/rf_input.py`` draws rf_input (159.2 x 51.2 um), ``layout
   quarter's plate. The kit's model of res_high_po holds the heads.
 - Over each quarter stand its RT leg (dummies beside the outer legs) and its 2 pF CC plate, on one metal 3 sheet
   that runs down to the quarter's drain plate. Metal 4 joins the two A sheets, the two B sheets meet on the axis.
-- The quad's four switches sit in one cross-coupled common-centroid row, with RC and the tuning capacitors
-  mirrored about it.
+- The quad's four switches (96/0.5, eight fingers of 12 um) sit in one cross-coupled common-centroid row. Their
+  end dummies stand on the field beside the diffusion, because Magic puts a shorted dummy's whole source node area
+  on it a second time (see the design faults). A grounded metal 2 line runs between the LO and source buses, and a
+  second one over the top of the switch ring, so that out_p and out_n see the LO nets alike.
+- Each RC load is four res_high_po stripes of 37.05 um in one row, p n n p p n n p between two dummies, with
+  the tuning capacitors above it.
 
 Each cell is clean in Magic and KLayout DRC, matches in netgen LVS, and has one row of its own
 (``signoff run signoff/rf_input.toml``, ``signoff run signoff/rf_gm.toml``, ``signoff run signoff/lo_quad.toml``):
-rf_input's differential input return loss at 1.9 GHz into a 296 fF stand-in for rf_gm's gates (at least 10 dB),
+rf_input's differential input return loss at 1.9 GHz into a stand-in for rf_gm's gates (at least 10 dB),
 rf_gm's transconductance into 130 ohm quad source loads over the RF pin voltage at 1.9 GHz (at least 9.4 mS) and
 lo_quad's 50 MHz output voltage over a 1.9 GHz input current (at least 251 ohm). Every bench of
 signoff/mixer.toml simulates the three cells from their capacitance-only extraction. The resistance view is run
@@ -775,17 +1291,28 @@ with ``signoff sim`` on copies of the configurations with ``parasitics = "rc"``,
      - ss_cold
      - ff_hot
    * - rf_input, return loss (dB), schematic / extracted / with resistance
-     - 13.01 / 12.47 / 12.42
-     - 13.18 / 12.59 / 12.43
-     - 12.19 / 11.77 / 11.87
+     - 11.77 / 11.31 / 11.26
+     - 11.94 / 11.43 / 11.31
+     - 11.13 / 10.76 / 10.83
    * - rf_gm, gm (mS), schematic / extracted / with resistance
      - 12.29 / 11.63 / 11.27
      - 12.85 / 12.20 / 11.81
      - 11.21 / 10.59 / 10.28
    * - lo_quad, transimpedance (ohm), schematic / extracted / with resistance
-     - 313 / 301 / 311
-     - 339 / 327 / 336
-     - 281 / 270 / 279
+     - 296 / 287 / 300
+     - 322 / 313 / 326
+     - 263 / 255 / 267
+
+rf_input's bench stands each gate of rf_gm as the extracted rf_gm's own gate input at 1.9 GHz:
+``benches/rf_gm_gate.sp``, an AC run of the extracted rf_gm driven differentially from v_rfcm, gives 425 fF in
+parallel with 1982 ohm on g_p and 419 fF with 2534 ohm on g_n at tt (415 to 436 fF over the three corners). The
+first rf_gm had given 296 fF a gate, and the redrawn one's gate wiring adds the rest. With the old stand-in the row
+read 12.47, 12.59 and 11.77 dB. With the ff_hot load at every corner it reads 11.22, 11.33 and 10.69 dB.
+
+lo_quad's transimpedance fell from 301 to 287 ohm at tt and from 270 to 255 ohm at ff_hot with the longer
+switches, which take a smaller share of the RF current against RT, and its row keeps 4 ohm at ff_hot. The quad
+source sits 90 mV lower at ff_hot (0.65 against 0.73 V in the conv bench), since the switches need more Vgs and the
+v_lob replica in mixer_bias is unchanged.
 
 The top level keeps 10 fF for each route between blocks (20 fF on v_lob). Magic gives no junction for an
 isolated p-well, so each RF pair source keeps the p-well to deep n-well junction as a fixed capacitor: the two
@@ -1098,34 +1625,110 @@ halved in the same copy, gm is 11.40 mS, 0.18 dB under the capacitance-only 11.6
 rf_gm to. Magic's own view of it costs 0.27 dB on its gm bench at tt, 0.28 at ss_cold and 0.26 at ff_hot, over
 the 0.2 dB that each drawn cell is held to, and it is listed as open.
 
-``make rc`` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V on the mixer with every drawn cell extracted
-both ways and prints them side by side:
+``make rc`` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V with each drawn cell alone in Magic's
+resistance view, the other two capacitance-only, and with all three, beside the capacitance-only view. A gain from
+added resistance is Magic's, and the whole could hide one cell's loss behind another's artifact, so each cell's
+share is printed beside the whole:
 
-.. list-table:: ``make rc``, conversion gain (dB)
+.. list-table:: ``make rc``, conversion gain (dB), each share against the capacitance-only view
    :header-rows: 1
 
    * - Case
      - Capacitance only
-     - With resistance
-     - Difference
+     - rf_input alone
+     - rf_gm alone
+     - lo_quad alone
+     - All, less capacitance only
+     - All
    * - tt
-     - 9.756
-     - 9.629
-     - -0.127
+     - 9.803
+     - +0.013
+     - -0.296
+     - +0.194
+     - -0.070
+     - 9.733
    * - ff_hot
-     - 7.521
-     - 7.413
-     - -0.108
+     - 7.534
+     - +0.024
+     - -0.288
+     - +0.150
+     - -0.096
+     - 7.438
    * - ff_hot, 1.62 V
-     - 7.099
-     - 6.979
-     - -0.120
+     - 7.207
+     - +0.024
+     - -0.291
+     - +0.109
+     - -0.144
+     - 7.063
 
-The whole mixer stays within 0.2 dB and keeps 6.98 dB at its worst case, but partly because lo_quad gains with
-resistance. Each cell with resistance alone (the other two capacitance-only, mix bench at tt) gives rf_input
-+0.012 dB, rf_gm -0.296 dB and lo_quad +0.149 dB. lo_quad's RC loads are single res_high_po stripes, and its
-view adds their heads a second time and the wiring of each load to RC, which raises the gain. That share was
-not traced further.
+The run fails on rf_gm's share, which is open (see above). The redrawn lo_quad gains 0.19 dB with resistance.
+``make rc-trace`` (``benches/rc_trace.py``) shorts its resistors group by group in a copy of the run's netlist at
+tt, with lo_quad alone in the resistance view, and reruns the mix deck:
+
+.. list-table:: ``make rc-trace``, redrawn lo_quad, mix bench at tt (dB)
+   :header-rows: 1
+
+   * - Resistors shorted
+     - Count
+     - Gain
+     - Change
+   * - none
+     - 0
+     - 9.994
+     - 0
+   * - RC heads, output side
+     - 23
+     - 9.986
+     - -0.008
+   * - RC heads, vdd side
+     - 12
+     - 9.993
+     - -0.001
+   * - switch drain fingers
+     - 62
+     - 9.994
+     - 0.000
+   * - tuning capacitor plates
+     - 2
+     - 10.000
+     - +0.006
+   * - other output routes
+     - 13
+     - 9.991
+     - -0.003
+   * - switch source fingers
+     - 50
+     - 10.083
+     - +0.089
+   * - source routes
+     - 12
+     - 10.024
+     - +0.030
+   * - gate nets (lo_p, lo_n)
+     - 91
+     - 9.711
+     - -0.283
+   * - the rest (vss, vdd)
+     - 1299
+     - 9.992
+     - -0.002
+   * - all
+     - 1564
+     - 9.797
+     - -0.197
+
+With every resistor shorted the copy gives the capacitance-only 9.797 dB, so the split is complete. The source
+fingers and routes cost 0.12 dB together, which is real diffusion and contact resistance. The gate nets raise the
+gain by 0.28 dB: the 12 um fingers are fed from one end, and Magic puts each gate tap mid-finger and reads about
+half the finger's resistance, where the channel sees a third. The RC heads that Magic counts on top of the kit
+model now cost 0.01 dB, since four stripes a side share them. The cell's own share in Magic's view is +0.19 dB at
+tt, under the 0.2 dB that each drawn cell is held to.
+
+The same trace on the 48/0.15 quad with single RC stripes (run before the redraw) put its +0.149 dB at tt in two
+artifacts: Magic left out the junction areas of the source dummies in its resistance view (+0.094 dB), and it
+counted the RC heads a second time (+0.086 dB). The source fingers and routes cost 0.136 dB there, and the gate
+nets gave +0.106 dB. The redrawn quad has no dummy on its source diffusion, so the first artifact is gone.
 
 The if_buffer output resistors (res_generic_po, 4 by 2 um, 24 ohm) are not drawn yet. Drawn as they stand, each
 head would add about 20 ohm, so they need the same treatment when if_buffer is laid out.
@@ -1135,6 +1738,7 @@ Schematic against extracted
 
 Each locked and project row at the three corners, from ``signoff run signoff/mixer.toml`` (extracted core) and
 from ``signoff sim signoff/mixer.toml mix p1db offset startup lo_loop lo_margin noise --schematic`` (schematic).
+The IIP2 rows on the schematic are from the mismatch run of ``make iip2-budget``.
 
 .. list-table::
    :header-rows: 1
@@ -1145,36 +1749,36 @@ from ``signoff sim signoff/mixer.toml mix p1db offset startup lo_loop lo_margin 
      - ss_cold
      - ff_hot
    * - Conversion gain (dB)
-     - 10.63, 9.76, -0.87
-     - 12.25, 11.45, -0.80
-     - 8.40, 7.52, -0.88
+     - 10.67, 9.80, -0.87
+     - 12.26, 11.49, -0.77
+     - 8.43, 7.53, -0.90
    * - Gain at 1.62 V (ff_hot) and at 85 C (ss_cold) (dB)
      -
-     - 10.55, 9.63, -0.92
-     - 8.00, 7.10, -0.90
+     - 10.02, 9.04, -0.98
+     - 8.13, 7.21, -0.92
    * - Input P1dB (dBm)
-     - -11.55, -10.91, +0.64
-     - -12.53, -11.94, +0.59
-     - -10.46, -9.97, +0.49
+     - -11.07, -10.55, +0.52
+     - -12.04, -11.38, +0.66
+     - -10.23, -9.62, +0.61
    * - Sum-product rejection (dB)
-     - 39.76, 40.05, +0.29
-     - 42.93, 43.17, +0.24
-     - 36.01, 36.37, +0.36
+     - 40.53, 41.20, +0.67
+     - 43.52, 44.08, +0.56
+     - 36.85, 37.63, +0.78
    * - Output offset, mean plus 3 sigma of 30 samples (mV)
-     - 11.3, 12.7, +1.4
+     - 4.5, 5.6, +1.1
      -
      -
    * - Supply current (mA)
-     - 10.89, 10.92, +0.03
-     - 10.59, 10.62, +0.03
-     - 11.39, 11.41, +0.02
+     - 11.37, 11.41, +0.04
+     - 11.03, 11.07, +0.04
+     - 11.88, 11.91, +0.03
    * - Quad load drop, larger load (V)
      - 0.324, 0.324, 0
      - 0.362, 0.362, 0
-     - 0.284, 0.284, 0
+     - 0.282, 0.282, 0
    * - Drop at 85 C, ss_cold (V)
      -
-     - 0.381, 0.381, 0
+     - 0.383, 0.383, 0
      -
    * - LO loop phase margin (deg)
      - 89.3, 89.3, 0
@@ -1185,35 +1789,43 @@ from ``signoff sim signoff/mixer.toml mix p1db offset startup lo_loop lo_margin 
      - 226, 236, +10
      - 151, 159, +8
    * - Quad terminal voltage (V)
-     - 1.718, 1.736, +0.018
-     - 1.604, 1.588, -0.016
-     - 1.874, 1.896, +0.022
+     - 1.740, 1.759, +0.019
+     - 1.610, 1.596, -0.014
+     - 1.918, 1.941, +0.023
    * - Quad terminal voltage at -40 C (ff_hot), at 1.98 V (ss_cold) (V)
      -
-     - 1.933, 1.952, +0.019
-     - 1.848, 1.873, +0.025
+     - 1.935, 1.951, +0.016
+     - 1.887, 1.912, +0.025
    * - Gain shift at -6 dBm LO (dB)
-     - 0.006, 0.008, +0.002
-     - 0.005, 0.007, +0.002
-     - 0.001, 0.003, +0.002
+     - 0.003, 0.005, +0.002
+     - 0.000, 0.001, +0.001
+     - 0.000, 0.001, +0.001
    * - Quad sink fall (percent)
-     - 1.98, 1.73, -0.25
-     - 2.12, 1.57, -0.55
-     - 3.64, 2.57, -1.07
+     - 1.42, 1.55, +0.13
+     - 1.65, 1.40, -0.25
+     - 2.65, 2.30, -0.35
    * - Follower sink fall (percent)
-     - 0.43, 0.50, +0.07
-     - 3.23, 2.62, -0.61
-     - 0.54, 0.48, -0.06
+     - 0.42, 0.50, +0.08
+     - 3.37, 2.75, -0.62
+     - 0.54, 0.47, -0.07
    * - SSB noise figure, .noise estimate (dB, stretch)
-     - 15.57, 15.99, +0.42
-     - 15.02, 15.40, +0.38
-     - 16.42, 16.87, +0.45
+     - 16.10, 16.69, +0.59
+     - 15.42, 15.91, +0.49
+     - 17.10, 17.79, +0.69
+   * - IIP2 of the matched circuit (dBm)
+     - 79.68, 79.69, +0.01
+     -
+     -
+   * - IM2 under mismatch, mean plus 3 sigma of 16 samples (ppm)
+     - 180.0, 201.7, +21.7
+     -
+     -
 
-Extraction costs 0.80 to 0.92 dB of gain, nearly all of it in the capacitance that the drawn cells add at the RT
+Extraction costs 0.77 to 0.98 dB of gain, nearly all of it in the capacitance that the drawn cells add at the RT
 and quad source nodes, where it takes a share of the 1.9 GHz current. The redrawn rf_gm costs more than the first
 drawing did (0.65 to 0.79 dB). Its drains carry 327 and 309 fF of extracted capacitance (d_p, d_n), of which
 about 177 fF is Magic's metal 4 to metal 3 capacitance beside each pair of MIM plates, in parallel with CC. How
 the rest splits between the drain sheets, the metal 4 line over the B sheets and the junctions was not traced. The
-offset grows from 11.3 to 12.7 mV. The specification takes the offset on the schematic transistors, and the
-extracted figure is the stricter of the two. On the schematic P1dB sits at -11.55 dBm at tt, under the project's
+offset grows from 4.5 to 5.6 mV. The specification takes the offset on the schematic transistors, and the
+extracted figure is the stricter of the two. On the schematic P1dB sits at -11.07 dBm at tt, under the project's
 -11 dBm margin row, which is judged on the extracted core as the locked row is.

@@ -301,15 +301,18 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - serious
      - Fit the third order from the whole path; a transistor two-tone in the model bench at each corner
      - a project row on the model bench
-     - Open, for the IIP2 step. With rf_input drawn the gap is 3.1 dB at tt: 1.80 dBm from the model against
-       -1.34 dBm from the transistor two-tone (``make datasheet``)
+     - The model's G3 is fitted from the whole mixer's compression, and the model bench runs the whole mixer's
+       two-tone at each corner: model less transistors 0.040, -0.021 and -0.045 dB at tt, ss_cold and ff_hot
+       (-0.86 against -0.90 dBm at tt), within the 1 dB of the model_iip3_error row (signoff run)
    * - R19
      - The model's LO law follows the pin voltage: its gain falls 0.56 dB at -6 dBm of LO where the transistors
        stay within 0.01 dB
      - minor
      - The switching function acts on a limited LO
      - the model bench at -6 dBm
-     - Open, for the IIP2 step
+     - The switching function is driven by a limited LO (tanh of the pin voltage through the buffer's edge time).
+       The largest gain difference over -6, 0 and +6 dBm of LO is 0.010, 0.007 and 0.015 dB, within the 0.2 dB of
+       the model_lo_gain_error row (signoff run)
    * - R20
      - mixer_bias, lo_buffer and if_buffer are schematics, and the top level carries estimated loads between them
      - serious
@@ -341,7 +344,8 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - serious
      - CI's mismatch runs sized to the time left, at least 16 samples; 64-sample runs as make targets
      - CI's time in each closing note
-     - Open, for the IIP2 and IQ steps
+     - The iip2 rows take 16 samples, one deck of two transients each, about 55 s a sample extracted; 64 samples
+       run in ``make iip2``. Open for the IQ step
    * - R25
      - IIP2 shares read as magnitudes near the floor are off by -10 to +4 dB and count the matched product in
        each share
@@ -349,7 +353,8 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - Each share is the complex difference of the 50 MHz phasor from the matched run's; floor 20 dB under the
        smallest share
      - the IIP2 budget table
-     - Open, for the IIP2 step
+     - ``make iip2-budget`` reports each share as a complex difference from the matched phasor, with the floor
+       run beside it (design report, "IIP2 budget")
    * - R26
      - The IQ input match was overstated: about 6 dB of return loss with two RF pairs, not 20 dB
      - minor
@@ -370,7 +375,8 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - serious
      - The iip2 bench waits at least 80 ns; a matched row at +70 dBm shows the floor
      - the iip2 rows
-     - Open, for the IIP2 step
+     - The bench reads the blockers from 80 to 120 ns; matched +79.69 dBm at tt (row at least +70), floor
+       0.22 uV against 25 uV at +45 dBm
    * - R29
      - With resistance in the view the gain row failed at ff_hot: 5.42 dB, and 5.01 dB at ff_hot and 1.62 V,
        against 7.31 and 6.89 dB capacitance-only; rf_gm's gm fell from 11.58 to 8.97 mS at tt
@@ -380,6 +386,86 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - The views differ by 0.13, 0.11 and 0.12 dB at tt, ff_hot and ff_hot with 1.62 V, 6.98 dB at the last
        (``make rc``). rf_gm alone costs 0.30 dB of gain at tt in Magic's view, 0.18 dB with Magic's two shown
        excesses taken out, over the 0.2 dB held for each cell, and is listed in signoff/pending
+
+Review of the redrawn rf_gm and the order of the remaining steps
+================================================================
+
+The mixer with rf_input drawn and rf_gm redrawn was read again (netlists, layout pictures, the resistance
+sections of the design report, the pending list, a clean clone's CI run, the crossings in both views), and the
+changed order of the plan (the IIP2 budget and the IQ pair before the remaining leaves are drawn) was read by a
+fresh reviewer by reading and hand calculation. R30 and R31 come from the first read, R32 to R36 from the second.
+R32, R34 and R36 concern the IQ pair and stay open for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result today
+   * - R30
+     - ``make rc`` gave 0.13 dB between the views, while rf_gm alone cost 0.30 dB and lo_quad alone gained
+       0.15 dB, so one cell's artifact could hide another's loss
+     - serious
+     - Trace lo_quad's share by shorting its resistors group by group in a copy of the run netlist; ``make rc``
+       prints each drawn cell's share with the others capacitance-only beside the whole
+     - ``make rc``, ``make rc-trace``
+     - ``make rc`` prints each cell's share: rf_input +0.013, rf_gm -0.296 and lo_quad +0.194 dB at tt, the whole
+       -0.070 dB. On the 48/0.15 quad the trace put lo_quad's +0.149 dB in Magic's dropped dummy junctions
+       (+0.094) and twice-counted RC heads (+0.086); on the redrawn quad both are gone and its gate fingers, which
+       Magic reads high, give +0.28 dB (design report, "Resistance of the drawn rf_gm"). rf_gm's share stays
+       open
+   * - R31
+     - rf_input's return-loss bench carried the first rf_gm's 296 fF gate load, where the redrawn rf_gm adds about
+       116 fF of gate wiring a net
+     - minor
+     - The stand-in is set from an AC run of the extracted rf_gm's gate input at 1.9 GHz
+     - rf_input's row
+     - The extracted rf_gm's gate input at 1.9 GHz (``benches/rf_gm_gate.sp``) gives 425 fF with 1982 ohm
+       on g_p and 419 fF with 2534 ohm on g_n at tt. The row gives 11.31, 11.43 and 10.76 dB (``signoff run
+       signoff/rf_input.toml``), at least 10
+   * - R32
+     - A self-biased inverter as the IQ pair's LO gain stage would turn its own mismatch into I/Q phase, near
+       31 dB of image rejection at 3 sigma
+     - fatal
+     - Measure the LO path's own phase spread first, then a gain stage designed for matched gain, its I/Q gain
+       sigma under 0.05 dB, and the polyphase sized against its real input capacitance
+     - the IQ mismatch row and its budget line
+     - Open, for the IQ step
+   * - R33
+     - An IIP2 row on every sample is a draw (the amplitude is Rayleigh-distributed), and each drawn leaf redraws
+       the samples
+     - serious
+     - Hold the input-referred IM2 at 3 sigma to the value that is +45 dBm, print the worst sample, aim the budget
+       at a median of +54 dBm or more
+     - the iip2 rows, ``make iip2``
+     - Met on the redrawn quad: 201.7 ppm at 3 sigma over 16 samples (+48.9 dBm), worst sample +49.26 dBm,
+       against 948.3 ppm before (signoff run). 64 samples: 214.0 ppm, median +59.7 dBm, none under +45 dBm
+       (``make iip2``). The stretch row at +50 dBm is missed
+   * - R34
+     - The phase-critical LO nets of the IQ pair would be top-level estimates, never extracted
+     - serious
+     - The polyphase and both gain stages are one leaf, lo_iq, drawn as one mirrored cell
+     - lo_iq's own row and the IQ rows
+     - Open, for the IQ step
+   * - R35
+     - The IIP2 and IQ runs would push CI past its 30 minutes
+     - serious
+     - Time each new bench on one corner before fixing its sample count, short benches for the faults, one
+       configuration's time each in the closing note
+     - CI's time
+     - ``signoff run signoff/mixer.toml`` takes 10.4 minutes on 8 cores, its rows 416 s and its two faults
+       207 s; the model bench takes about 4.3 minutes a corner and an iip2 sample about 55 s on one core.
+       Open for the IQ step
+   * - R36
+     - Each mixer_bias has its own reference device, so the I/Q gain lines would be larger than budgeted
+     - serious
+     - Both paths' sinks set from one reference, RC widened if the budget needs it
+     - the image-rejection budget beside its mismatch run
+     - Open, for the IQ step. RC is now four stripes a side (design report, "IIP2 budget")
 
 Findings from the first simulations
 ===================================

@@ -114,7 +114,7 @@ LO chain stopped with 6 dB less LO
 
 With -6 dBm of LO at ss_cold the lo_margin bench gave -62.7 dB of conversion gain: the buffer did not switch.
 
-- Cause: self-biased at its trip point, a standard-threshold inverter at ss, -40 C and 1.62 V has Vtn + |Vtp|
+- Cause: self-biased at its trip point, a standard-threshold inverter at ss, -40 C and 1.62 V has Vtn + ``|Vtp|``
   close to vdd. It carried 1.5 uA and lost 5 dB at 1.85 GHz (AC run of the stage alone), so a 0.22 V input
   died in the chain.
 - Fix: the first two stages of each phase are low-threshold devices (nfet_01v8_lvt 2/0.15, pfet_01v8_lvt

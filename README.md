@@ -30,27 +30,34 @@ The IP has no logic, so nothing is synthesised, no reset test runs and there is 
 
 ## Results
 
-The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). "Extracted" means that rf_input, rf_gm and lo_quad are simulated from the capacitance-only extraction of their layout, the other blocks from their schematics. That view signs off. `make rc` runs the mix bench with the three cells extracted with Magic's resistance as well, outside CI, and gives 9.629, 7.413 and 6.979 dB at tt, ff_hot and ff_hot with 1.62 V, 0.13, 0.11 and 0.12 dB under the capacitance-only view (design report, "Resistance of the drawn rf_gm", where rf_gm alone costs 0.30 dB in that view). The offset is the mean plus 3 sigma of 30 mismatch samples at tt. The design report gives each row on the schematic beside the extracted figure, and the crossings of the ranges from `make crossings`.
+The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). "Extracted" means that rf_input, rf_gm and lo_quad are simulated from the capacitance-only extraction of their layout, the other blocks from their schematics. That view signs off. `make rc` runs the mix bench with the three cells extracted with Magic's resistance as well, outside CI, and gives 9.733, 7.438 and 7.063 dB at tt, ff_hot and ff_hot with 1.62 V, 0.07, 0.10 and 0.14 dB under the capacitance-only view; it prints each cell's share too, and rf_gm alone costs 0.30 dB while lo_quad alone gains 0.19 dB in that view (design report, "Resistance of the drawn rf_gm"). The offset is the mean plus 3 sigma of 30 mismatch samples at tt. The design report gives each row on the schematic beside the extracted figure, and the crossings of the ranges from `make crossings`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| conversion gain (dB) | at least 6 | 9.76 | 11.45 | 7.52 | met, extracted |
-| input P1dB (dBm) | at least -12 at tt | -10.91 | -11.94 | -9.97 | met, extracted (ss_cold and ff_hot a stretch row of the project's own) |
-| sum-product rejection (dB) | at least 25 | 40.05 | 43.17 | 36.37 | met, extracted |
-| output offset (mV) | at most 30 at tt | 12.7 | | | met, extracted; 11.3 on the schematic (`signoff sim signoff/mixer.toml offset --corner tt --schematic`) |
-| supply current (mA) | at most 15 at tt | 10.92 | 10.61 | 11.41 | met, extracted |
-| quad load drop (V) | at most 0.4 | 0.324 | 0.362 | 0.284 | met, extracted |
+| conversion gain (dB) | at least 6 | 9.80 | 11.49 | 7.53 | met, extracted |
+| input P1dB (dBm) | at least -12 at tt | -10.55 | -11.38 | -9.62 | met, extracted (ss_cold and ff_hot a stretch row of the project's own) |
+| sum-product rejection (dB) | at least 25 | 41.20 | 44.08 | 37.63 | met, extracted |
+| output offset (mV) | at most 30 at tt | 5.6 | | | met, extracted; 4.5 on the schematic (`signoff sim signoff/mixer.toml offset --corner tt --schematic`) |
+| supply current (mA) | at most 15 at tt | 11.41 | 11.07 | 11.91 | met, extracted |
+| quad load drop (V) | at most 0.4 | 0.324 | 0.362 | 0.282 | met, extracted |
 | LO bias loop phase margin (deg) | at least 45 | 89.3 | 86.0 | 93.3 | met, extracted |
 | start-up settling (ns) | at most 1000 | 198 | 236 | 159 | met, extracted |
-| quad terminal voltage at start-up (V) | at most 1.96 (project) | 1.736 | 1.588 | 1.896 | met, extracted |
-| gain change at -6 dBm of LO (dB) | at most 0.5 (project) | 0.008 | 0.007 | 0.003 | met, extracted |
-| quad and follower sink fall at P1dB (percent) | at most 5 (project) | 1.73, 0.50 | 1.57, 2.62 | 2.57, 0.48 | met, extracted |
-| SSB noise figure, .noise estimate (dB) | at most 16 (stretch) | 15.99 | 15.40 | 16.87 | met at tt and ss_cold, missed at ff_hot, extracted |
-| conversion gain, stretch (dB) | at least 9 at tt | 9.76 | | | met, extracted |
-| IIP3 from the model (dBm) | at least -4 | 1.80 | 2.17 | 1.09 | met, model fitted on the extracted core; the whole transistor mixer gives -1.34 at tt (`make datasheet`, two_tone run) |
-| model against transistors (dB) | within 1 | -0.008 | -0.014 | 0.001 | met, model less extracted |
+| quad terminal voltage at start-up (V) | at most 1.96 (project) | 1.759 | 1.596 | 1.941 | met, extracted |
+| gain change at -6 dBm of LO (dB) | at most 0.5 (project) | 0.005 | 0.001 | 0.001 | met, extracted |
+| quad and follower sink fall at P1dB (percent) | at most 5 (project) | 1.55, 0.50 | 1.40, 2.75 | 2.30, 0.47 | met, extracted |
+| SSB noise figure, .noise estimate (dB) | at most 16 (stretch) | 16.69 | 15.91 | 17.79 | met at ss_cold, missed at tt and ff_hot, extracted |
+| conversion gain, stretch (dB) | at least 9 at tt | 9.80 | | | met, extracted |
+| IIP3 from the model (dBm) | at least -4 | -0.86 | -1.67 | 0.00 | met, model fitted on the extracted core |
+| model against transistors, gain (dB) | within 1 | 0.005 | -0.003 | 0.013 | met, model less extracted |
+| model against transistors, IIP3 (dB) | within 1 (project) | 0.040 | -0.021 | -0.045 | met, model less the whole transistor mixer's two-tone (-0.90, -1.65 and 0.05 dBm) |
+| model against transistors, gain from -6 to +6 dBm of LO (dB) | at most 0.2 (project) | 0.010 | 0.007 | 0.015 | met, largest of the three LO levels |
+| IIP2 of the matched circuit (dBm) | at least +70 at tt (project) | +79.69 | | | met, extracted; shows the bench's floor |
+| IM2 under mismatch, mean plus 3 sigma of 16 samples (ppm at the pins) | at most 316.2 at tt (project, = +45 dBm) | 201.7 (+48.9 dBm) | | | met, extracted; the stretch at 177.8 ppm (+50 dBm) is missed |
+| IIP2 of the worst of 16 samples (dBm) | at least +45 (project, stretch) | +49.26 | | | met, extracted |
 
-The rows of the project's own at crossings, from the same run: gain 7.10 dB at ff_hot with 1.62 V, quad load drop 0.381 V at ss_cold with 85 C, quad terminal voltage 1.873 V at ff_hot with -40 C and 1.952 V at ss_cold with 1.98 V. P1dB is about 0.8 dB lower than before rf_input was drawn, because the termination is now simulated at its full 50 ohm (the generic-poly body alone was 38.5 ohm), so the same available power puts more voltage on the pins. The drawn cells, each with zero DRC errors and an LVS match: `signoff run signoff/rf_input.toml` gives 12.47, 12.59 and 11.77 dB of input return loss (at least 10), `signoff run signoff/rf_gm.toml` 11.63, 12.20 and 10.59 mS (at least 9.4), and `signoff run signoff/lo_quad.toml` 301, 327 and 270 ohm (at least 251).
+`make iip2` runs 64 mismatch samples at tt outside CI: mean plus 3 sigma 214.0 ppm (+48.4 dBm), median +59.7 dBm, worst sample +47.7 dBm, none under +45 dBm (design report, "Second-order intercept", and `doc/iip2_histogram.png`).
+
+The rows of the project's own at crossings, from the same run: gain 7.21 dB at ff_hot with 1.62 V, quad load drop 0.383 V at ss_cold with 85 C, quad terminal voltage 1.912 V at ff_hot with -40 C and 1.951 V at ss_cold with 1.98 V. The drawn cells, each with zero DRC errors and an LVS match: `signoff run signoff/rf_input.toml` gives 11.31, 11.43 and 10.76 dB of input return loss (at least 10) into the extracted rf_gm's gate load, `signoff run signoff/rf_gm.toml` 11.63, 12.20 and 10.59 mS (at least 9.4), and `signoff run signoff/lo_quad.toml` 287, 313 and 255 ohm (at least 251).
 
 Three planted faults are patches under `tests/faults/`, each applied by `signoff run` to a copy: the quad sink mirror gates on the cascode line (caught by quad_load_drop), the route loads on the quad source nodes written in nF (caught by model_agreement) and a missing via in rf_gm (caught by LVS in `signoff/rf_gm.toml`).
 
@@ -78,18 +85,18 @@ Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff 
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the three cells and redraws `doc/layout.png`. `make rc` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V in both extraction views and prints them side by side into `build/rc/summary.txt` (about 10 minutes on 4 cores); it fails when they differ by more than 0.2 dB or the last case falls under 6.5 dB with resistance. `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. Rows missed inside its runs, as the gain rows at the lowest LO levels or a row of one corner judged at all three, do not stop it, while a run that is missing or did not print a figure that a plot needs makes `doc/plots.py` fail. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
+`.ci/run` installs the system packages it needs and then calls `make check`. `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the three cells and redraws `doc/layout.png`. `make rc` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V with each drawn cell alone in Magic's resistance view (the others capacitance-only) and with all of them, beside the capacitance-only view, and prints each cell's share and the whole into `build/rc/summary.txt` (about 25 minutes on 2 cores); it fails when a share or the whole exceeds 0.2 dB or the last case falls under 6.5 dB with resistance. `make rc-trace` then shorts lo_quad's resistors group by group in a copy of that run's netlist and prints the gain of each copy (about 6 minutes on 2 cores). `make iip2` runs the iip2 bench with 64 mismatch samples at tt and draws `doc/iip2_histogram.png` (about 18 minutes on 3 cores). `make iip2-budget` runs the IIP2 budget on the extracted core and then on the schematic, each beside a 16-sample mismatch run, into `build/iip2_budget/` (about 50 minutes on 3 cores). `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. Rows missed inside its runs, as the gain rows at the lowest LO levels or a row of one corner judged at all three, do not stop it, while a run that is missing or did not print a figure that a plot needs makes `doc/plots.py` fail. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | ip/ | the six blocks and the top level, hand-written SPICE |
-| benches/ | ngspice decks: mix, p1db, lo_margin, lo_zin, offset, startup, lo_loop, lo_drive, noise, op, budget, two_tone, and rf_input_match, rf_gm_gm and lo_quad_conv for the drawn cells; mixer_fixture.spice holds the supply, LO, DUT and load shared by the mixer decks; `model/` holds the model bench (`bench.py`, a command bench) with its block fixture and decks |
+| benches/ | ngspice decks: mix, p1db, lo_margin, lo_zin, offset, startup, lo_loop, lo_drive, noise, op, budget, two_tone, iip2, and rf_input_match, rf_gm_gm, rf_gm_gate and lo_quad_conv for the drawn cells; mixer_fixture.spice holds the supply, LO, DUT and load shared by the mixer decks; `model/` holds the model bench (`bench.py`, a command bench) with its block fixture and decks; `iip2_budget/` the IIP2 budget run; `rc_trace.py` makes the shorted copies of `make rc-trace` |
 | model/ | `folded_mixer.va`, the behavioural model |
-| measure/ | tone power by FFT, P1dB and intercept fits, the model's fits, settling, the post-processing of each bench, and the table of both extraction views (`views.py`) |
-| tests/ | pytest cases for measure/; `tests/faults/` holds the planted faults, patches that `signoff run` applies to a copy |
+| measure/ | tone power by FFT, P1dB and intercept fits, the model's fits, settling, the post-processing of each bench, the IIP2 product (`post_iip2.py`), and the table of the extraction views cell by cell (`views.py`) |
+| tests/ | pytest cases for measure/, the IIP2 budget and rc_trace; `tests/faults/` holds the planted faults, patches that `signoff run` applies to a copy |
 | layout/ | `primitives.py` holds the drawing primitives; `rf_input.py`, `rf_gm.py` and `lo_quad.py` draw one cell each; `plot.py` draws `doc/layout.png` from the GDS; `structures.py`, `networks.py` and `structures.toml` make and read the resistance test cells |
 | gmid/ | gm/ID table generator, lookup and plot (`doc/gmid.png` is generated by `gmid/plot.py`) |
 | signoff/ | `mixer.toml` with the locked `mixer.limits.toml`, `rf_input.toml`, `rf_gm.toml` and `lo_quad.toml` for the drawn cells with their own limits, `crossings/` (the crossing corners and their runner), and `pending` |
-| doc/ | datasheet, design report, design review, design faults, `gmid.png`, `layout.png`, and `plots.py` with the datasheet plots it draws |
+| doc/ | datasheet, design report, design review, design faults, `gmid.png`, `layout.png`, `plots.py` with the datasheet plots it draws, and `iip2_histogram.py` with the histogram of `make iip2` |
