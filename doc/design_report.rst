@@ -667,7 +667,9 @@ where v_blocker is one blocker's differential amplitude at the pins and v_im2,in
 gain. The bench prints the intercept, the input-referred product in ppm of the blocker amplitude (iip2.im2_ppm),
 and the product's amplitude and phase at the IF. +45 dBm is 316.2 ppm and +50 dBm is 177.8 ppm.
 
-The blockers' switch-on leaves a slow tail at the IF, so their window runs from 80 to 120 ns. The tolerances
+The blockers' switch-on leaves a slow tail at the IF, so their window runs from 80 to 120 ns. On the first
+signed-off mixer a window from 40 ns read 7.5 uV at 50 MHz in the matched circuit (+54.6 dBm), where one from 80 ns
+read 0.12 uV (+90.6 dBm). The tolerances
 (reltol 1e-3, vntol 1 uV, abstol 1 pA) and the 5 ps step are set for a product near 10 uV at the IF. The bench's
 floor is the phasor difference of the matched circuit between these tolerances and tolerances 100 times tighter
 (the deck's tol_scale at 0.01), which ``make iip2-budget`` runs beside its table.
@@ -1130,7 +1132,8 @@ The tables after the redraw:
      - 1.623
      -
 
-The quad switches still hold the whole budget, now 64 ppm at one sigma extracted and 62 ppm on the schematic,
+The floor sits at least 27 dB under the smallest share that each table reports. The quad switches still hold the whole
+budget, now 64 ppm at one sigma extracted and 62 ppm on the schematic,
 13 dB under the 48/0.15 switches' 293 and 250 ppm. Every other group, the RC pair included, lies under the floor
 plus 20 dB, and together they add 1.2 uV extracted and 1.4 uV on the schematic in power. The budget's sum is 1.2 dB
 (extracted) and 1.6 dB (schematic) under the samples' rms distance from the matched phasor, near the edge of what

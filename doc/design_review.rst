@@ -457,9 +457,9 @@ R32, R34 and R36 concern the IQ pair and stay open for it.
      - Time each new bench on one corner before fixing its sample count, short benches for the faults, one
        configuration's time each in the closing note
      - CI's time
-     - ``signoff run signoff/mixer.toml`` takes 10.4 minutes on 8 cores, its rows 416 s and its two faults
-       207 s; the model bench takes about 4.3 minutes a corner and an iip2 sample about 55 s on one core.
-       Open for the IQ step
+     - ``.ci/run`` on a clean clone takes 680 s on 8 cores: the mixer's rows 400 s and its two faults 211 s,
+       the three drawn cells 7 to 14 s each. The model bench takes about 4.3 minutes a corner and an iip2 sample
+       about 55 s on one core. Open for the IQ step
    * - R36
      - Each mixer_bias has its own reference device, so the I/Q gain lines would be larger than budgeted
      - serious
