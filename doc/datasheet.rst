@@ -279,8 +279,8 @@ Two blockers at 1.975 and 2.025 GHz, -25 dBm available each, put their second-or
    * - IIP2 under mismatch, mean plus 3 sigma of the product (dBm)
      - +48.4 (214.0 ppm)
      - ``make iip2``, 64 samples
-   * - IIP2 under mismatch, median and worst sample (dBm)
-     - +59.7, +47.7
+   * - IIP2 under mismatch, mean, median and worst sample (dBm)
+     - +60.9, +59.7, +47.7
      - ``make iip2``, 64 samples
    * - IIP2 under mismatch, mean plus 3 sigma (dBm)
      - +48.9 (201.7 ppm)

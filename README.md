@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/mixer.toml` at tt (1.8 V, 27 C)
 | IM2 under mismatch, mean plus 3 sigma of 16 samples (ppm at the pins) | at most 316.2 at tt (project, = +45 dBm) | 201.7 (+48.9 dBm) | | | met, extracted; the stretch at 177.8 ppm (+50 dBm) is missed |
 | IIP2 of the worst of 16 samples (dBm) | at least +45 (project, stretch) | +49.26 | | | met, extracted |
 
-`make iip2` runs 64 mismatch samples at tt outside CI: mean plus 3 sigma 214.0 ppm (+48.4 dBm), median +59.7 dBm, worst sample +47.7 dBm, none under +45 dBm (design report, "Second-order intercept", and `doc/iip2_histogram.png`).
+`make iip2` runs 64 mismatch samples at tt outside CI: mean plus 3 sigma 214.0 ppm (+48.4 dBm), sample IIP2 mean +60.9 dBm and median +59.7 dBm, worst sample +47.7 dBm, none under +45 dBm (design report, "Second-order intercept", and `doc/iip2_histogram.png`).
 
 The rows of the project's own at crossings, from the same run: gain 7.21 dB at ff_hot with 1.62 V, quad load drop 0.383 V at ss_cold with 85 C, quad terminal voltage 1.912 V at ff_hot with -40 C and 1.951 V at ss_cold with 1.98 V. The drawn cells, each with zero DRC errors and an LVS match: `signoff run signoff/rf_input.toml` gives 11.31, 11.43 and 10.76 dB of input return loss (at least 10) into the extracted rf_gm's gate load, `signoff run signoff/rf_gm.toml` 11.63, 12.20 and 10.59 mS (at least 9.4), and `signoff run signoff/lo_quad.toml` 287, 313 and 255 ohm (at least 251).
 
