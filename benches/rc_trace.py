@@ -9,6 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.ngspice import FAILURE, run_deck  # noqa: E402
 
 # terminal roles in the order of each kit device's subcircuit, by model name without the kit's prefix
 ROLES = {
@@ -22,9 +25,7 @@ ROLES = {
     "res_generic_po": ("r1", "r2"),
     "cap_mim_m3_1": ("c1", "c2"),
 }
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                    r"no such command|undefined parameter|unable to open|too (few|many) parameters|"
-                    r"could not find|not (a valid|found)", re.I | re.M)
+FAILED = re.compile(FAILURE + r"|could not find|not (a valid|found)", re.I | re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 AGREEMENT = 0.002  # largest difference between a copy of the run's own netlist and the run
 
@@ -250,13 +251,7 @@ def simulate(folder, source, cells_text, spiceinit, post):
     folder.mkdir(parents=True)
     shutil.copy(source / "run.sp", folder / "run.sp")
     (folder / "cells.spice").write_text(cells_text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit.resolve().parent))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    found = FAILED.search(log)
-    if done.returncode != 0 or found:
-        raise TraceError(f"ngspice failed in {folder}: {found[0].strip() if found else f'exit {done.returncode}'}")
+    run_deck(folder, "run.sp", "run.log", {"SPICE_USERINIT_DIR": str(spiceinit.resolve().parent)}, FAILED, TraceError)
     done = subprocess.run(post, shell=True, cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder.resolve())))
     (folder / "post.log").write_text(done.stdout + done.stderr)

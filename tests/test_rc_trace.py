@@ -101,24 +101,25 @@ def test_a_folder_outside_a_run_fails(tmp_path):
         main([str(CASE.parent), "quad", "--group", "out=nets out", "--out", str(tmp_path / "trace")])
 
 
-def test_together_names_known_groups_only(tmp_path):
+def source_run(tmp_path, post_log):
+    """A signoff run folder holding the case netlist and the given post log."""
     run = tmp_path / "out" / "spec" / "mix" / "tt"
     run.mkdir(parents=True)
     (tmp_path / "out" / "spice").mkdir()
     (tmp_path / "out" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
     (run / "cells.spice").write_text(CASE.read_text())
-    (run / "post.log").write_text("gain_db = 9.9\n")
+    (run / "post.log").write_text(post_log)
+    return run
+
+
+def test_together_names_known_groups_only(tmp_path):
+    run = source_run(tmp_path, "gain_db = 9.9\n")
     with pytest.raises(SystemExit, match="does not name"):
         main([str(run), "quad", "--group", "out=nets out", "--together", "both=out+gates", "--out", str(tmp_path / "t")])
 
 
 def test_a_source_run_without_the_figure_fails(tmp_path):
-    run = tmp_path / "out" / "spec" / "mix" / "tt"
-    run.mkdir(parents=True)
-    (tmp_path / "out" / "spice").mkdir()
-    (tmp_path / "out" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    (run / "cells.spice").write_text(CASE.read_text())
-    (run / "post.log").write_text("post_mix: error: no IF tone\n")
+    run = source_run(tmp_path, "post_mix: error: no IF tone\n")
     with pytest.raises(SystemExit, match="holds no gain_db"):
         main([str(run), "quad", "--group", "out=nets out", "--out", str(tmp_path / "t")])
 

@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -23,6 +22,7 @@ sys.path.insert(0, str(HERE))
 from decks import (CAPACITOR_HZ, PROBE_RATIO, PROBE_SHIFT, blockers_deck, copies_deck, mismatch_header,  # noqa: E402
                    printed, probe_deck, with_tolerance)
 from devices import BudgetError, geometry, kind_of, kit_sigma, map_view, matching_constants  # noqa: E402
+from measure.ngspice import FAILURE, run_deck  # noqa: E402
 from measure.signals import BLOCKER_WINDOW_START, IF_HZ, MAX_RAW_STEP, WINDOW_LENGTH  # noqa: E402
 from measure.spectrum import tone_phasors  # noqa: E402
 from measure.waveform import MeasureError, read_wrdata  # noqa: E402
@@ -41,9 +41,7 @@ PROBE_TOLERANCE = 0.15
 KIT_TOLERANCE = 0.15
 PRINTED_STEP = 0.0002e-6  # V, twice the rounding of the bench's printed phasor
 EXTRACTED = re.compile(r"(?m)^\* (\w+), extracted by Magic$")
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                    r"no such command|undefined parameter|unable to open|too (few|many) parameters|"
-                    r"no such device|could not find|not (a valid|found)", re.I | re.M)
+FAILED = re.compile(FAILURE + r"|no such device|could not find|not (a valid|found)", re.I | re.M)
 
 
 # SIMULATION
@@ -53,15 +51,8 @@ def simulate(folder, text, spiceinit):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit)))
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    found = FAILED.search(log)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BudgetError(f"ngspice failed in {folder}: {reason}; see {folder / 'deck.log'}")
-    return printed(done.stdout)
+    stdout = run_deck(folder, "deck.sp", "deck.log", {"SPICE_USERINIT_DIR": str(spiceinit)}, FAILED, BudgetError)
+    return printed(stdout)
 
 
 def in_parallel(tasks, jobs):

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from measure.cli import run, signoff_dir  # noqa: E402
 from measure.compression import p1db  # noqa: E402
 from measure.intercept import two_tone_iip3, two_tone_sweep  # noqa: E402
+from measure.ngspice import run_deck  # noqa: E402
 from measure.model_fit import (admittance, fundamental_out, path_cubic_fit, pole_fit, switching_fit,  # noqa: E402
                                switching_share)
 from measure.post_p1db import read_levels  # noqa: E402
@@ -27,8 +27,6 @@ LO_LIMIT = 14e-3  # V, vlim of the model
 RF_DBM = -30.0  # the mix bench's RF level
 TWO_TONE_DBM = -25.0  # available power of each tone in the whole path's two-tone
 OSDI = ROOT / "build" / "model" / "folded_mixer.osdi"
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                    r"no such command|undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
 
 
 # SIMULATION
@@ -47,14 +45,7 @@ def simulate(folder, title, body, transistors=True):
         lines += [f".include {environment_file('SIGNOFF_HEADER')}", f".include {environment_file('SIGNOFF_NETLIST')}"]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, ROOT=str(ROOT)))
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    found = FAILED.search(log)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed in {folder.name}: {reason}; see {folder / 'deck.log'}")
+    run_deck(folder, "deck.sp", "deck.log", {"ROOT": str(ROOT)})
     return folder
 
 
