@@ -1678,50 +1678,50 @@ tt, with lo_quad alone in the resistance view, and reruns the mix deck:
      - Change
    * - none
      - 0
-     - 9.994
+     - 9.997
      - 0
    * - RC heads, output side
      - 23
-     - 9.986
-     - -0.008
+     - 9.988
+     - -0.009
    * - RC heads, vdd side
      - 12
-     - 9.993
+     - 9.996
      - -0.001
    * - switch drain fingers
      - 62
-     - 9.994
-     - 0.000
+     - 9.996
+     - -0.001
    * - tuning capacitor plates
      - 2
-     - 10.000
-     - +0.006
+     - 10.002
+     - +0.005
    * - other output routes
      - 13
-     - 9.991
+     - 9.994
      - -0.003
    * - switch source fingers
      - 50
-     - 10.083
-     - +0.089
+     - 10.087
+     - +0.090
    * - source routes
      - 12
-     - 10.024
+     - 10.027
      - +0.030
    * - gate nets (lo_p, lo_n)
      - 91
-     - 9.711
-     - -0.283
+     - 9.717
+     - -0.280
    * - the rest (vss, vdd)
-     - 1299
-     - 9.992
+     - 1540
+     - 9.995
      - -0.002
    * - all
-     - 1564
-     - 9.797
-     - -0.197
+     - 1805
+     - 9.803
+     - -0.194
 
-With every resistor shorted the copy gives the capacitance-only 9.797 dB, so the split is complete. The source
+With every resistor shorted the copy gives the capacitance-only 9.803 dB, so the split is complete. The source
 fingers and routes cost 0.12 dB together, which is real diffusion and contact resistance. The gate nets raise the
 gain by 0.28 dB: the 12 um fingers are fed from one end, and Magic puts each gate tap mid-finger and reads about
 half the finger's resistance, where the channel sees a third. The RC heads that Magic counts on top of the kit
