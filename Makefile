@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup gmid layout structures rc rc-trace model test signoff check mix two-tone crossings datasheet iip2 iip2-budget clean
+.PHONY: iq-datasheet lo-iq-rc all setup gmid layout structures rc rc-trace model test signoff check mix two-tone crossings datasheet iip2 iip2-budget iq-mismatch iq-budget clean
 
 all: gmid
 
@@ -21,7 +21,8 @@ gmid: setup
 	python3 gmid/plot.py
 
 # DRAWN CORE
-LAYOUT_CELLS := rf_input rf_gm lo_quad
+LAYOUT_CELLS := rf_input rf_gm lo_quad lo_iq
+MIXER_CELLS := rf_input rf_gm lo_quad
 
 layout: setup
 	@for cell in $(LAYOUT_CELLS); do python3 layout/$$cell.py || exit 1; done
@@ -37,14 +38,14 @@ structures: setup
 # the mix bench at tt, ff_hot and ff_hot with 1.62 V with Magic's resistance on each drawn cell alone and on
 # all of them, beside the capacitance-only view that signs off; outside CI
 RC := build/rc
-RC_VIEWS := c $(LAYOUT_CELLS) all
+RC_VIEWS := c $(MIXER_CELLS) all
 
 rc: setup layout
 	mkdir -p $(RC)
 	cp signoff/mixer.toml $(RC)/c.toml
 	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/mixer.toml > $(RC)/all.toml
-	[ $$(grep -c '^parasitics = "rc"' $(RC)/all.toml) -eq $(words $(LAYOUT_CELLS)) ]
-	for cell in $(LAYOUT_CELLS); do \
+	[ $$(grep -c '^parasitics = "rc"' $(RC)/all.toml) -eq $(words $(MIXER_CELLS)) ]
+	for cell in $(MIXER_CELLS); do \
 	  sed "/^name = \"$$cell\"/,/^parasitics/ s/^parasitics = \"c\"/parasitics = \"rc\"/" signoff/mixer.toml > $(RC)/$$cell.toml; \
 	  [ $$(grep -c '^parasitics = "rc"' $(RC)/$$cell.toml) -eq 1 ] || exit 1; \
 	done
@@ -53,7 +54,7 @@ rc: setup layout
 	  [ $$? -le 1 ] || exit 1; \
 	done
 	python3 -m measure.views $(RC)/c/spec/values.csv $(RC)/all/spec/values.csv \
-	  $(foreach cell,$(LAYOUT_CELLS),--cell $(cell)=$(RC)/$(cell)/spec/values.csv) > $(RC)/summary.txt; \
+	  $(foreach cell,$(MIXER_CELLS),--cell $(cell)=$(RC)/$(cell)/spec/values.csv) > $(RC)/summary.txt; \
 	  status=$$?; cat $(RC)/summary.txt; exit $$status
 
 # lo_quad's share at tt, resistor group by group, on the junction areas of the capacitance-only run; after rc
@@ -141,6 +142,47 @@ iip2-budget: setup layout
 	signoff sim -j 3 signoff/mixer.toml iip2 --corner tt --samples 16 --schematic --out $(IIP2_BUDGET)/schematic_run \
 	  || [ $$? -eq 1 ]
 	python3 benches/iip2_budget/run.py $(IIP2_BUDGET) --jobs 3 --run schematic=$(IIP2_BUDGET)/schematic_run
+
+# IQ PAIR UNDER MISMATCH
+# 64 samples of the iq_mix bench at tt, about 12 minutes on 6 cores; outside CI
+IQ_MISMATCH := build/iq_mismatch
+
+iq-mismatch: setup layout
+	signoff sim -j 6 signoff/iq_mixer.toml iq_mix --corner tt --samples 64 --out $(IQ_MISMATCH) || [ $$? -eq 1 ]
+	python3 doc/iq_histogram.py $(IQ_MISMATCH) doc/iq_histogram.png
+
+# IQ PAIR DATASHEET
+# image rejection and gain against LO power at the three corners, without mismatch, and the input return
+# loss; about 5 minutes on 6 cores, outside CI
+IQ_DATASHEET := build/iq_datasheet
+IQ_LO_DBM := -12,-9,-6,-3,0,3,6
+
+iq-datasheet: setup layout
+	signoff sim -j 6 signoff/iq_mixer.toml iq_mix --corner $(DATASHEET_CORNERS) --samples 0 --at plo_dbm=$(IQ_LO_DBM) \
+	  --out $(IQ_DATASHEET)/lo_power || [ $$? -eq 1 ]
+	signoff sim signoff/iq_mixer.toml iq_input_match --corner $(DATASHEET_CORNERS) --out $(IQ_DATASHEET)/match
+	python3 doc/iq_lo_power.py $(IQ_DATASHEET)/lo_power/spec/iq_mix doc/iq_lo_power.png \
+	  --corners $(DATASHEET_CORNERS) --lo-dbm=$(IQ_LO_DBM)
+
+# lo_iq's phase with Magic's resistance against the capacitance-only view, at tt; outside CI
+LO_IQ_RC := build/lo_iq_rc
+
+lo-iq-rc: setup layout
+	mkdir -p $(LO_IQ_RC)
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/lo_iq.toml > $(LO_IQ_RC)/rc.toml
+	[ $$(grep -c '^parasitics = "rc"' $(LO_IQ_RC)/rc.toml) -eq 1 ]
+	signoff sim signoff/lo_iq.toml lo_iq_phase --corner tt --out $(LO_IQ_RC)/c
+	signoff sim $(LO_IQ_RC)/rc.toml lo_iq_phase --corner tt --out $(LO_IQ_RC)/rc
+
+# IMAGE-REJECTION BUDGET
+# each device group's one-sigma share of the I/Q amplitude ratio and quadrature error at tt, on the pair's
+# drawn view, beside a 16-sample mismatch run of the same bench, whose missed rows are let through; about
+# 45 minutes on 3 cores, outside CI
+IQ_BUDGET := build/iq_budget
+
+iq-budget: setup layout
+	signoff sim -j 3 signoff/iq_mixer.toml iq_mix --corner tt --samples 16 --out $(IQ_BUDGET)/run || [ $$? -eq 1 ]
+	python3 benches/iq_budget/run.py $(IQ_BUDGET) --jobs 3 --run $(IQ_BUDGET)/run
 
 clean:
 	rm -rf build

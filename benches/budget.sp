@@ -4,7 +4,7 @@ folded mixer gain budget with the quad held
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias vdd 0 ibias gm_p gm_n qs_p qs_n ifs_p ifs_n v_rfcm v_lob mixer_bias
+xbias vdd 0 ibias ibias gm_p gm_n qs_p qs_n ifs_p ifs_n v_rfcm v_lob mixer_bias
 
 * RF SOURCE
 vrf_p srf_p 0 dc 0 ac 0.5

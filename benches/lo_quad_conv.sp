@@ -5,7 +5,7 @@ lo_quad conversion transimpedance
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias vdd 0 ibias spare spare in_p in_n ifs_p ifs_n v_rfcm v_lob mixer_bias
+xbias vdd 0 ibias ibias spare spare in_p in_n ifs_p ifs_n v_rfcm v_lob mixer_bias
 vspare spare 0 0.5
 
 * LO GATES

@@ -23,7 +23,7 @@ folded mixer noise figure estimate with the quad held
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias vdd 0 ibias gm_p gm_n tail_p tail_n ifs_p ifs_n v_rfcm v_lob mixer_bias
+xbias vdd 0 ibias ibias gm_p gm_n tail_p tail_n ifs_p ifs_n v_rfcm v_lob mixer_bias
 
 * RF SOURCE
 vsource source 0 dc 0 ac 1

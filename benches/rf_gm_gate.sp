@@ -4,7 +4,7 @@ rf_gm gate admittance at 1.9 GHz
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias vdd 0 ibias src_p src_n spare spare spare spare v_rfcm v_lob mixer_bias
+xbias vdd 0 ibias ibias src_p src_n spare spare spare spare v_rfcm v_lob mixer_bias
 vspare spare 0 0.75
 
 * GATE DRIVE

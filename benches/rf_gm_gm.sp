@@ -5,7 +5,7 @@ rf_gm transconductance into the quad source impedance
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias vdd 0 ibias src_p src_n spare spare spare spare v_rfcm v_lob mixer_bias
+xbias vdd 0 ibias ibias src_p src_n spare spare spare spare v_rfcm v_lob mixer_bias
 vspare spare 0 0.75
 
 * RF SOURCE

@@ -436,6 +436,89 @@ its IIP3 by 0.040, -0.021 and -0.045 dB, and its gain over -6, 0 and +6 dBm of L
 0.015 dB. It holds no noise and no mismatch, and its offset is the systematic one, so system runs should add the
 5.6 mV at 3 sigma above and take the IIP2 under mismatch from the section above.
 
+IQ pair
+=======
+
+The IQ pair (ip/iq_mixer.spice) puts two paths of this mixer on one RF input and drives their quads in quadrature
+from lo_iq, a three-stage RC polyphase filter with a matched gain stage for each phase. iq_bias holds the one
+100 uA reference for both paths. The two IF outputs are combined outside the IP (I + jQ keeps the 1.9 GHz tone
+and rejects the image at 1.8 GHz). rf_input, rf_gm, lo_quad and lo_iq (211 x 167 um) are drawn; mixer_bias,
+lo_buffer, if_buffer and iq_bias are not drawn yet. "Extracted" below means ``signoff run signoff/iq_mixer.toml``
+with the four drawn cells simulated from their capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Level
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V; 24.73 / 23.92 / 26.00 mA at tt / ss_cold / ff_hot with the LO running (extracted)
+   * - ibias
+     - input
+     - 100 uA, ramped with vdd over at least 50 ns
+   * - rf_p, rf_n
+     - input
+     - as the single mixer; 8.7 / 8.9 / 8.3 dB of return loss against 100 ohm at tt / ss_cold / ff_hot
+       (74 - j63 ohm at tt; iq_input_match bench, ``make iq-datasheet``)
+   * - lo_p, lo_n
+     - input
+     - 0 dBm nominal from 100 ohm differential, AC-coupled through 3.3 pF into the polyphase filter; the LO
+       source's harmonics must sit at least 40 dB under the carrier, because the filter turns a harmonic partly
+       into the wrong sequence
+   * - if_i_p, if_i_n, if_q_p, if_q_n
+     - output
+     - each pair as the single mixer's if_p, if_n, into 2 kohm differential and 0.2 pF a pin; Q lags I by
+       90 degrees for an RF tone above the LO
+
+.. list-table:: IQ pair, extracted (signoff run), rows of signoff/iq_mixer.toml
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain of each path, I / Q (dB), at least 6
+     - 9.24 / 9.24
+     - 10.97 / 10.97
+     - 6.92 / 6.92
+   * - image rejection without mismatch (dB), at least 40
+     - 75.4
+     - 62.5
+     - 50.7
+   * - image rejection at -6 dBm of LO (dB), at least 35
+     - 70.3
+     - 62.8
+     - 50.7
+   * - gain change from 0 to -6 dBm of LO (dB), at most 0.5
+     - 0.001
+     - 0.001
+     - 0.006
+   * - supply current (mA), at most 25 at tt
+     - 24.73
+     - 23.92
+     - 26.00
+   * - start-up settling (ns), largest quad terminal voltage (V)
+     - 177, 1.633
+     - 224, 1.690
+     - 131, 1.709
+
+Under mismatch at tt the image rejection is 34.85 dB at the mean less 3 sigma of 16 samples (signoff run) and
+32.15 dB over 64 samples (``make iq-mismatch``, mean 49.1 dB, median 48.4 dB, worst 40.35 dB, none under 35 dB),
+against the project's 35 dB. That row is not met and stands in signoff/pending: the LO buffers' own mismatch sets
+0.53 of the 0.55 degrees of quadrature error at one sigma (design report, "Image-rejection budget"). The two
+paths' offsets differ by 3.1 mV at one sigma over 16 samples, so each path draws its own mismatch.
+
+.. image:: iq_histogram.png
+
+Without mismatch the image rejection stays at 67.0 to 76.0 dB at tt, 61.6 to 63.2 dB at ss_cold and 50.7 to
+51.1 dB at ff_hot from -12 to +6 dBm of available LO (extracted, ``make iq-datasheet``); the gain stages and the
+buffers limit, so the rejection barely follows the LO power.
+
+.. image:: iq_lo_power.png
+
 Layout
 ======
 
@@ -482,6 +565,11 @@ of the rows are from runs of the same benches in those views:
      - 296 / 300
      - 322 / 326
      - 263 / 267
+
+lo_iq, the IQ pair's LO cell, draws the polyphase filter's four phases as 90-degree turns of one quarter, with
+grounded metal 2 between neighbouring phases' links, and its two gain stages as mirror images. Its own row, the
+I/Q phase error at 1.85 GHz into the LO buffers, reads 0.042, -0.012 and 0.378 degrees extracted (within 1,
+``signoff run signoff/lo_iq.toml``), and 0.127 degrees at tt with Magic's resistance (``make lo-iq-rc``).
 
 rf_input's row is taken into the extracted rf_gm's gate input at 1.9 GHz (425 fF with 1982 ohm on g_p, 419 fF with
 2534 ohm on g_n at tt).

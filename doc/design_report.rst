@@ -1143,6 +1143,371 @@ cut the share again, but 96/0.6 costs 1 dB of gain and the noise row already mov
 at +50 dBm stays open (signoff/pending).
 
 
+IQ pair
+=======
+
+The IQ pair puts two paths of the single mixer on one RF input and feeds their quads in quadrature, so that a
+receiver can combine the two IF outputs outside the IP and reject the image at 1.8 GHz. ip/iq_mixer.spice joins
+one rf_input, two each of mixer_bias, rf_gm, lo_quad, lo_buffer and if_buffer, and two new leaves, lo_iq and
+iq_bias. The single mixer's leaves are used as they are, with one change to mixer_bias described below.
+
+.. code-block:: text
+
+    rf_p/rf_n -- rf_input --+-- rf_gm -- lo_quad (I) -- if_buffer -- if_i_p/if_i_n
+                            +-- rf_gm -- lo_quad (Q) -- if_buffer -- if_q_p/if_q_n
+    lo_p/lo_n -- lo_iq: coupling, polyphase, gain stages --+-- lo_buffer (I) -- quad (I) gates
+                                                            +-- lo_buffer (Q) -- quad (Q) gates
+    ibias -- iq_bias: reference, tails -- gate line to both mixer_bias cells
+
+lo_iq
+-----
+
+The LO enters through 3.3 pF MIM capacitors and drives a three-stage RC polyphase filter of res_high_po_5p73 and
+cap_mim_m3_1, with the I and Q inputs of its first stage tied. The stages are 200, 400 and 800 ohm with poles at
+1.3, 1.85 and 2.6 GHz (612, 215 and 77 fF). Driven so, the four outputs have equal amplitudes for matched parts,
+and the RC spread shows as phase. A nodal calculation with ideal parts, a 50 ohm source a side and 40 to 80 fF of
+load gives at most 0.22 degrees over res_high_po at +/-15 percent and MIM at +/-11 percent, and 0.15 to 0.22
+degrees for 1 fF more on one Q output than on I. Of the filter's parts, the last stage's R sets the mismatch:
+1 percent of sigma on each R of the last stage gives 0.27 degrees and on each of the second 0.04 degrees, so R3 is
+5.73 um wide and 13 um long.
+
+The filter loses 7 to 8 dB of the LO's open-circuit voltage, so each phase is followed by a resistively loaded
+nfet pair (24/0.15, 0.3 mA a side) with two 1.8 kohm stripes a side for RL. Its gain is gm RL and its limited
+swing the tail current times RL, so both are set by parts that match, and its output drives the LO buffer's own AC
+coupling. At -6 dBm the buffers see 0.36 V differential at tt, what the single mixer's buffer sees at about
+-8 dBm, and at 0 dBm 0.48 V, where the pair has begun to limit (a transient of lo_iq with two lo_buffers, outside the
+sign-off, schematic). The drawn cell gives about 1.5 dB less swing, from the capacitance of its outputs and s3 nets. The filter input is biased at 0.68 vdd from a 3.5/7.5 kohm divider through 3 kohm feeds, which keeps
+the tails above 0.25 V at ss_cold and lets the gain stages start within the supply ramp (see "Start-up" below).
+
+lo_iq is drawn as one cell (layout/lo_iq.py, doc/layout.png). The four phases of the filter are 90-degree turns of
+one drawn quarter, so every internal LO net has the same length and load; the two gain stages are mirror images,
+each pair A C C A. A coupling between neighbouring phases acts as an extra polyphase branch: the first drawing had
+0.7 fF between the s3a and s3d links and 0.13 fF on the other two sides, which cost 0.3 degrees, and grounded
+metal 2 between the links cut it to 0.1 to 0.2 fF. The cell's own row (signoff/lo_iq.toml, lo_iq_phase bench:
+0 dBm, tails from iq_bias, each output into an lo_buffer and 24 fF of route) holds the I/Q phase error at
+1.85 GHz within 1 degree.
+
+.. list-table:: lo_iq on its own, extracted (signoff run signoff/lo_iq.toml; ``make lo-iq-rc`` at tt)
+   :header-rows: 1
+
+   * - Corner
+     - Phase error, capacitance only (deg)
+     - With Magic's resistance (deg)
+   * - tt
+     - 0.042
+     - 0.127
+   * - ss_cold
+     - -0.012
+     -
+   * - ff_hot
+     - 0.378
+     -
+
+Resistance in the view moves the phase by 0.085 degrees at tt, under the 0.1 degrees held for the cell. Magic
+reads the heads of the 90-degree turned quarters differently (2.7 ohm between a head's terminal and its node in
+quarters a and c against 0.3 to 0.4 ohm in b and d on an earlier drawing), and 2.5 ohm in series with C1 is
+worth about 1 degree, so this figure moves with small changes of the drawing.
+
+iq_bias and the bias of the two paths
+-------------------------------------
+
+Each mixer_bias has its own reference device (10/0.5 um), which alone would move the I and Q sinks apart by about
+1.9 percent of current at one sigma. mixer_bias therefore gained a port vbn, the gate line of its sinks and of its
+feed mirror. The single mixer ties vbn to ibias, so its circuit and its mismatch samples are unchanged (mix at tt:
+9.803 dB before and after). In the IQ pair both mixer_bias cells take vbn from the pair's ibias net, which
+iq_bias holds with the one reference (a wide-swing cascode with its own cascode bias, as in mixer_bias), and
+their own references are tied off (ibias to vss). iq_bias also mirrors the two 0.6 mA tails of the gain stages
+(120/1 each, about 0.3 percent apart at one sigma). The I path's v_rfcm biases both RF pairs; the Q path's
+v_rfcm output stays on its own decoupling.
+
+Floorplan and wire loads
+------------------------
+
+Only the nets between leaves carry estimated wire loads in ip/iq_mixer.spice. The floorplan places rf_input in
+the middle of the left edge with the I path above and the Q path below it, each path laid out as the single
+mixer, lo_iq on the axis at the right and iq_bias beside it. The two LO routes from lo_iq to the LO buffers are
+mirrored about the axis and of equal length. A 1 um metal 2 route has 17.5 aF/um2 and 37.8 aF/um of edge to the
+substrate in the kit's Magic tech file, about 0.09 fF/um, taken as 0.12 fF/um with crossings and neighbours.
+
+.. list-table:: Routes between the IQ pair's leaves
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length (um)
+     - Load (fF)
+   * - g_p, g_n
+     - rf_input to both RF pairs
+     - 300
+     - 36
+   * - li_p, li_n, lq_p, lq_n
+     - lo_iq to each LO buffer, mirrored
+     - 200
+     - 24
+   * - tail_i, tail_q
+     - iq_bias to lo_iq
+     - 100
+     - 12
+   * - ibias
+     - gate line to both mixer_bias cells
+     - 500
+     - 60
+
+The nets inside each path keep the single mixer's estimates, and the p-well junction estimates stay beside each
+rf_gm and if_buffer. 1 fF more on li_p than on li_n moves the quadrature by 0.2 degrees (``make iq-budget``), so
+the two LO routes must match within about 1 fF.
+
+Results
+-------
+
+The iq_mix bench drives the pair with -30 dBm at 1.9 GHz and 0 dBm of LO, and reads the 50 MHz phasors of both
+outputs over 40 to 80 ns. The image rejection is computed from their amplitude ratio g and the departure phi of
+their phase difference from -90 degrees (Q lags I for the wanted tone)::
+
+   IRR = |1 + g e^(j phi)|^2 / |1 - g e^(j phi)|^2
+
+.. list-table:: IQ pair without mismatch, rf_input, rf_gm, lo_quad and lo_iq extracted (signoff run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain I / Q (dB)
+     - 9.243 / 9.242
+     - 10.971 / 10.973
+     - 6.918 / 6.919
+   * - amplitude ratio (dB)
+     - -0.001
+     - +0.003
+     - +0.001
+   * - quadrature error (deg)
+     - +0.019
+     - +0.084
+     - -0.336
+   * - image rejection (dB)
+     - 75.4
+     - 62.5
+     - 50.7
+   * - image rejection at -6 dBm of LO (dB)
+     - 70.3
+     - 62.8
+     - 50.7
+   * - gain change at -6 dBm of LO (dB)
+     - 0.001
+     - 0.001
+     - 0.006
+   * - quad-gate quadrature error, iq_lo (deg)
+     - -0.008
+     - -0.077
+     - +0.330
+   * - supply current (mA)
+     - 24.73
+     - 23.92
+     - 26.00
+
+Each path keeps the single mixer's gain within 0.6 dB (9.80, 11.49 and 7.53 dB): the second RF pair doubles the
+load on the input network. The input return loss with two RF pairs is 8.7, 8.9 and 8.3 dB at tt, ss_cold and
+ff_hot (iq_input_match bench, ``make iq-datasheet``), against 11.3 dB for the single mixer. The systematic
+quadrature error is the polyphase's residue with its layout (lo_iq's row above) and the buffers' AM-to-PM on the
+0.016 dB that lo_iq's outputs differ by (0.05 degrees at 3.3 degrees per dB). The supply row holds
+24.73 mA at tt against 25 mA; the two gain stages and the divider take 1.36 mA of it.
+
+The iq_image bench runs the wanted tone and then the image at 1.8 GHz and forms the sum V_I + j V_Q of each,
+referred to its own tone at the pins. On four mismatch samples at tt the rejection read so departs from the formula
+by -1.12, -0.63, -0.18 and +0.07 dB at 45 to 53 dB of rejection (signoff run), and by +1.34 dB without mismatch,
+where both read near 66 dB. The iq_image_formula row (within 1 dB) is missed at one sample of four and stays open
+in signoff/pending. The departure is not traced yet.
+
+Start-up
+--------
+
+The iq_startup bench ramps vdd, the reference and the LO together over 50 ns, as the single mixer's does, and
+reads both quads. Two faults showed there. The gate line carries the sinks of both mixer_bias cells and the tails,
+and with the ramped reference alone the quad sinks were still off when vdd reached 1.98 V at ff_hot, so the quad
+drains sat at vdd (1.983 V against the 1.96 V row). iq_bias therefore decouples the gate line to vdd with 5 pF,
+which lifts it with the supply to under its final level. And with 10 kohm feeds and a 14/30 kohm divider, the
+filter's input bias charged the 3.3 pF couplings some 40 ns after the ramp at ss_cold and 1.98 V: the gain
+stages and the buffers toggled only then, and the latched buffers' first edges lifted a quad gate to 2.06 V. The
+stiffer divider and 3 kohm feeds cure it.
+
+.. list-table:: Start-up of the IQ pair (signoff run)
+   :header-rows: 1
+
+   * - Case
+     - Settles in (ns)
+     - Largest quad terminal voltage (V)
+   * - tt
+     - 177
+     - 1.633
+   * - ss_cold
+     - 224
+     - 1.690
+   * - ff_hot
+     - 131
+     - 1.709
+   * - ff, low R and C, -40 C, 1.98 V
+     -
+     - 1.724
+   * - ss, high R and C, -40 C, 1.98 V
+     -
+     - 1.904
+
+IQ pair under mismatch
+----------------------
+
+The two paths draw their own mismatch: within a sample their output offsets differ by 3.1 mV at one sigma over
+16 samples (iq_offset_split row, at least 0.5 mV), where copies made with m would give zero.
+
+.. list-table:: Image rejection under mismatch at tt, extracted drawn cells
+   :header-rows: 1
+
+   * - Run
+     - Mean less 3 sigma (dB)
+     - Mean, worst (dB)
+     - Quadrature error, amplitude ratio (one sigma)
+   * - signoff run, 16 samples
+     - 34.85
+     - 47.78, 40.70
+     - 0.49 deg, 0.044 dB
+   * - ``make iq-mismatch``, 64 samples
+     - 32.15
+     - 49.07, 40.35
+     - 0.46 deg, 0.044 dB
+
+The row iq_image_rejection_mismatch (at least 35 dB at 3 sigma) is missed by 0.15 dB in the signoff run, and the
+64-sample run (doc/iq_histogram.png, drawn by doc/iq_histogram.py) gives 32.15 dB. No sample of the 64 falls under
+35 dB, and the median is 48.4 dB: the rejection in dB has a long upper tail, which widens its sigma as the run
+grows, so the 3-sigma figure in dB sits well under the worst sample. The LO buffers set nearly all of
+the quadrature error (below), and the single mixer's lo_buffer is used unchanged. Three attempts on the gain
+stages, each on the same eight samples with lo_iq as schematic (samples paired by keeping the device order),
+showed that the LO path ahead of the buffers cannot buy the missing margin:
+
+.. list-table:: Attempts on eight paired samples at tt, lo_iq schematic
+   :header-rows: 1
+
+   * - Attempt
+     - Mean less 3 sigma (dB)
+     - Quadrature error, rms (deg)
+     - Supply (mA)
+   * - gain stages as designed, 0.6 mA tails
+     - 33.2
+     - 0.548
+     - 24.64
+   * - tails doubled, 1.08 V of swing into the buffers
+     - 33.7
+     - 0.482
+     - 26.34
+   * - tails doubled into half the load, the same swing with faster edges
+     - 32.4
+     - 0.541
+     - 26.43
+
+Doubling the buffers' drive removes an eighth of the quadrature error and breaks the 25 mA supply row. The fix
+lies in the buffers' own matching, larger devices in their first two stages, which changes the single mixer's
+lo_buffer and is left to the step that draws it.
+
+The LO buffers' own line
+------------------------
+
+Before the new leaves were sized, 16 mismatch samples of lo_buffer alone, driven as in the IQ pair (900 ohm a
+side) and loaded by the quad gates, gave the spread of the quad-gate fundamental's phase (benches/lo_line.sp,
+schematic):
+
+.. list-table:: One lo_buffer under mismatch, 16 samples
+   :header-rows: 1
+
+   * - Corner, drive at the buffer input
+     - Phase, one sigma (deg)
+     - I/Q line, times sqrt(2) (deg)
+     - AM-to-PM (deg/dB)
+   * - tt, 0.36 V
+     - 0.341
+     - 0.48
+     - 3.25
+   * - tt, 0.48 V
+     - 0.309
+     - 0.44
+     - 2.77
+   * - ss_cold, 0.38 V
+     - 0.832
+     - 1.18
+     - 4.25
+   * - ss_cold, 0.50 V
+     - 0.702
+     - 0.99
+     - 4.04
+
+At 3 sigma that is 1.4 degrees at tt against the 0.65 degrees that the plan gave the buffers. A 0.1 dB change of
+the buffer's input moves its phase by 0.28 to 0.33 degrees at tt and 0.40 to 0.43 degrees at ss_cold.
+
+Image-rejection budget
+======================
+
+Each share below is the change of the Q/I amplitude ratio and of the quadrature error for one device moved by
+3 sigma each way in a copy of the iq_mix deck, scaled to one sigma from the kit's mismatch figure for its size,
+as in the IIP2 budget. Only the I path's and p side's devices are moved, and each share counts once for every
+device that mirrors it; four mirror runs agree with their moved devices. Devices and groups add in power. The
+view is the pair with rf_input, rf_gm, lo_quad and lo_iq extracted, at tt (benches/iq_budget/run.py, the
+script of ``make iq-budget``, beside its own 16-sample run). The floor (tolerances ten times tighter) moves the ratio by 0.00004 dB and the error by
+0.0001 degrees.
+
+.. list-table:: Image-rejection budget at tt, one sigma
+   :header-rows: 1
+
+   * - Group
+     - Amplitude ratio (dB)
+     - Quadrature error (deg)
+   * - polyphase R
+     - 0.0001
+     - 0.086
+   * - polyphase C
+     - 0.0000
+     - 0.010
+   * - gain stage pairs
+     - 0.0000
+     - 0.007
+   * - gain stage RL
+     - 0.0000
+     - 0.011
+   * - tails in iq_bias
+     - 0.0001
+     - 0.060
+   * - LO buffers
+     - 0.0020
+     - 0.530
+   * - quads
+     - 0.0001
+     - 0.000
+   * - IF poles (RC, Ct, the followers' series R and shunt C)
+     - 0.0060
+     - 0.024
+   * - RF pairs and RT (RE and CC included)
+     - 0.0078
+     - 0.040
+   * - followers
+     - 0.0083
+     - 0.003
+   * - mixer_bias sinks
+     - 0.0160
+     - 0.049
+   * - mixer_bias replicas (feed, cascode bias)
+     - 0.0389
+     - 0.104
+   * - sum in power
+     - 0.0440
+     - 0.555
+   * - 16 mismatch samples of the same run, sigma
+     - 0.0603
+     - 0.507
+
+The LO buffers' first three stages (xn1, xp1, xn2, xn3 and xp3 of each side) take nearly all of the quadrature
+error, in line with their measured line above. The largest ratio line is each mixer_bias's own feed and cascode
+bias (XMf, XMpd, XMp1, XMcb), which sets that path's cascode gate and v_lob; the plan's budget did not list it.
+About 0.04 dB of ratio in power stays unexplained: several buffer and polyphase devices respond with an even term
+larger than the linear one, which a linear budget does not capture. The budget ran on an earlier drawing of lo_iq,
+before the filter's input bias was made stiffer for the start-up; the signal path is the same.
+
 Behavioural model
 =================
 

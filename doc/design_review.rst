@@ -325,20 +325,26 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - fatal
      - One more self-biased gain stage after the filter in each phase, its current in the supply row
      - the IQ bench at -6 dBm at every corner
-     - Open, for the IQ step
+     - One resistively loaded nfet pair a phase after the filter (not a self-biased stage, R32), its 1.2 mA and
+       the bias divider in the supply row. At -6 dBm of LO the gain moves by 0.001, 0.001 and 0.006 dB and the
+       rejection is 70.3, 62.8 and 50.7 dB at tt, ss_cold and ff_hot (signoff run signoff/iq_mixer.toml)
    * - R22
      - The buffers' input capacitance was counted in the polyphase's last C, and the RC corners taken as
        25 percent
      - serious
      - The buffers are a load, not part of the filter; corners budgeted at +31/-27 percent
      - image rejection at the three corners
-     - Open, for the IQ step
+     - The buffers' inputs load lo_iq's gain stages, not the filter; the filter's last stage sees the stages'
+       gates as a load. Rejection without mismatch 75.4, 62.5 and 50.7 dB at tt, ss_cold and ff_hot; lo_iq's own
+       quadrature error 0.04, -0.01 and 0.38 degrees on its extraction (signoff runs)
    * - R23
      - Two bias references add an I/Q gain error outside the budget (4 percent gives 0.14 dB)
      - serious
      - One ibias split by a common-centroid 1:1:1 mirror
      - the image rejection mismatch run
-     - Open, for the IQ step
+     - iq_bias holds the one reference, and both mixer_bias cells take their sinks' gate line from it through a
+       new vbn port. Under mismatch the mixer_bias sinks give 0.016 dB of I/Q ratio at one sigma (design report,
+       "Image-rejection budget")
    * - R24
      - 30-sample IIP2 and image rejection runs would not fit CI's time
      - serious
@@ -360,15 +366,17 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - minor
      - The plan and the IQ datasheet state it
      - the IQ datasheet
-     - Open, for the IQ step. The single mixer's input network alone gives 12.47 dB of return loss at tt (``signoff run
-       signoff/rf_input.toml``)
+     - Return loss with two RF pairs 8.7, 8.9 and 8.3 dB at tt, ss_cold and ff_hot (iq_input_match bench,
+       ``make iq-datasheet``), in the datasheet
    * - R27
      - The LO buffers turn amplitude into phase (2 to 4.6 degrees per dB), so a limiter does not remove the
        polyphase's amplitude error
      - fatal
      - A three-stage polyphase with tied I and Q inputs, its loss made up after it
      - image rejection at the three corners and at -6 dBm
-     - Open, for the IQ step
+     - Three-stage polyphase with tied inputs, 200, 400 and 800 ohm; no limiter ahead of it. Quadrature error
+       0.02, 0.08 and -0.34 degrees at tt, ss_cold and ff_hot without mismatch, image rejection at least 50.7 dB
+       from -12 to +6 dBm of LO (``make iq-datasheet``, doc/iq_lo_power.png)
    * - R28
      - An IIP2 window from 40 ns reads the blockers' own start-up (7.5 uV at 50 MHz, +54.6 dBm) and not the
        circuit (0.12 uV from 80 ns)
@@ -434,7 +442,11 @@ R32, R34 and R36 concern the IQ pair and stay open for it.
      - Measure the LO path's own phase spread first, then a gain stage designed for matched gain, its I/Q gain
        sigma under 0.05 dB, and the polyphase sized against its real input capacitance
      - the IQ mismatch row and its budget line
-     - Open, for the IQ step
+     - The buffers' own line measured first: 0.34 degrees at one sigma a buffer at tt and 0.83 at ss_cold, 2.4
+       times the plan's line. The gain stages' pairs, loads and tails give 0.007, 0.011 and 0.060 degrees and
+       under 0.0001 dB; the buffers give 0.53 of the 0.55 degrees. The mismatch row reads 34.85 dB at 3 sigma of
+       16 samples (32.15 dB over 64) against 35 dB and stays open in signoff/pending; the fix is in lo_buffer's
+       matching, for the step that draws it
    * - R33
      - An IIP2 row on every sample is a draw (the amplitude is Rayleigh-distributed), and each drawn leaf redraws
        the samples
@@ -450,7 +462,9 @@ R32, R34 and R36 concern the IQ pair and stay open for it.
      - serious
      - The polyphase and both gain stages are one leaf, lo_iq, drawn as one mirrored cell
      - lo_iq's own row and the IQ rows
-     - Open, for the IQ step
+     - lo_iq is drawn as one cell and extracted in every IQ row; its row holds 0.04, -0.01 and 0.38 degrees, and
+       Magic's resistance moves it by 0.085 degrees at tt (``make lo-iq-rc``). A route's asymmetry costs 0.2
+       degrees per fF (``make iq-budget``)
    * - R35
      - The IIP2 and IQ runs would push CI past its 30 minutes
      - serious
@@ -465,7 +479,9 @@ R32, R34 and R36 concern the IQ pair and stay open for it.
      - serious
      - Both paths' sinks set from one reference, RC widened if the budget needs it
      - the image-rejection budget beside its mismatch run
-     - Open, for the IQ step. RC is now four stripes a side (design report, "IIP2 budget")
+     - Both paths' sinks hang from iq_bias's one reference. The mixer_bias sinks give 0.016 dB and each path's
+       own feed and cascode bias 0.039 dB of I/Q ratio at one sigma, the largest gain line (design report,
+       "Image-rejection budget"); RC gives under 0.006 dB with the IF poles and is not widened
 
 Findings from the first simulations
 ===================================

@@ -226,3 +226,37 @@ row, against 4.8 ppm before the redraw.
   sized with Cc at 0.36 pF, put 0.81 V peak to peak on the gates (Cc at 0.3 pF gave 8.8 ppm).
 - Fix: a second grounded metal 2 line over the top of the switch ring, and Cc at 0.3 pF for 0.69 V peak to peak.
   The matched product is 5.8 ppm (+79.7 dBm).
+
+IQ pair's quads at vdd during the supply ramp
+=============================================
+
+The first IQ pair gave 1.983 V across a quad switch at ff_hot and 2.06 V at ss_cold with 1.98 V (iq_startup,
+against the 1.96 V row), where the single mixer keeps 1.94 V.
+
+- Cause: two parts. The shared gate line carries both mixer_bias cells and the tails, so the ramped reference
+  left the quad sinks off until vdd had reached its top, with the quad drains at vdd. And lo_iq's input bias
+  (a 14/30 kohm divider through 10 kohm feeds) charged the 3.3 pF input couplings some 40 ns after the ramp, so the
+  LO buffers stayed latched and their first edges lifted a quad gate over vdd.
+- Fix: 5 pF from the gate line to vdd in iq_bias, and a 3.5/7.5 kohm divider with 3 kohm feeds in lo_iq. The pair
+  now reads 1.709 V at ff_hot and 1.904 V at ss_cold with 1.98 V.
+
+lo_iq's quadrature moved by its drawing
+=======================================
+
+The first drawing of lo_iq read 0.27, 0.21 and 0.60 degrees of I/Q phase error at tt, ss_cold and ff_hot against
+-0.04, -0.21 and 0.21 degrees for its schematic.
+
+- Cause: links of neighbouring phases ran 0.2 um apart across the trunk, 0.7 fF between s3a and s3d and between
+  s3b and s3c against 0.13 fF on the other sides. Such a coupling acts as an extra polyphase branch.
+- Fix: grounded metal 2 between the links, 0.1 to 0.2 fF each. The cell now reads 0.04, -0.01 and 0.38 degrees.
+
+IQ image rejection under mismatch
+=================================
+
+The pair reads 34.85 dB at the mean less 3 sigma of 16 samples at tt, against the project's 35 dB, and 32.15 dB
+over 64 samples.
+
+- Cause: the LO buffers' own mismatch, 0.34 degrees at one sigma a buffer at tt, sets 0.53 of the 0.55 degrees of
+  quadrature error (design report, "Image-rejection budget"). Twice the gain stages' swing removes an eighth of it.
+- Fix: none yet. The single mixer's lo_buffer is used unchanged in this step; larger devices in its first stages
+  are the fix, for the step that draws it. The row stands in signoff/pending.

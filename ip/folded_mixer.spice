@@ -1,5 +1,5 @@
 .subckt folded_mixer vdd vss ibias rf_p rf_n lo_p lo_n if_p if_n
-xbias vdd vss ibias gm_p gm_n qs_p qs_n ifs_p ifs_n v_rfcm v_lob mixer_bias
+xbias vdd vss ibias ibias gm_p gm_n qs_p qs_n ifs_p ifs_n v_rfcm v_lob mixer_bias
 xin vss rf_p rf_n v_rfcm g_p g_n rf_input
 xgm vdd vss g_p g_n gm_p gm_n qs_p qs_n rf_gm
 xquad vdd vss qs_p qs_n lg_p lg_n qd_p qd_n lo_quad

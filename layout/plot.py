@@ -12,8 +12,8 @@ from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[1]
 PICTURE = ROOT / "doc" / "layout.png"
-CELLS = ["rf_input", "rf_gm", "lo_quad"]
-PANELS = [("rf_input", None), ("rf_gm", None), ("lo_quad", None)]
+CELLS = ["rf_input", "rf_gm", "lo_quad", "lo_iq"]
+PANELS = [("rf_input", None), ("rf_gm", None), ("lo_quad", None), ("lo_iq", None)]
 
 # LAYERS
 # drawing order, bottom first: (layer, datatype), name, colour, opacity
@@ -74,7 +74,7 @@ def main():
             sys.exit(f"plot: {path.relative_to(ROOT)} has {len(top)} top cells")
         cells[name] = top[0]
 
-    figure, panels = plt.subplots(1, 3, figsize=(15, 6.5), dpi=110, width_ratios=[1.3, 1.0, 0.7])
+    figure, panels = plt.subplots(1, 4, figsize=(20, 6.5), dpi=110, width_ratios=[1.3, 1.0, 0.7, 1.5])
     for axes, (name, window) in zip(panels, PANELS):
         cell = cells[name]
         draw(axes, cell, window)

@@ -24,18 +24,26 @@ VOLTAGE_FLOOR = 1e-3
 MAX_RAW_STEP = 25e-12
 
 
-def quad_vmax(wave):
+def quad_columns(names, quad):
+    """Column names of one quad: qg_p for a lone quad, qg_i_p for the quad named i."""
+    if quad is None:
+        return tuple(names)
+    return tuple(name.replace("_", f"_{quad}_", 1) for name in names)
+
+
+def quad_vmax(wave, quad=None):
     zero = np.zeros_like(wave.time)
     largest = 0.0
     for device in QUAD_DEVICES:
-        terminals = [wave[name] for name in device] + [zero]
+        terminals = [wave[name] for name in quad_columns(device, quad)] + [zero]
         for first, second in combinations(terminals, 2):
             largest = max(largest, float(np.max(np.abs(first - second))))
     return largest
 
 
-def measure(ramp_end):
-    wave = read_wrdata(signoff_dir() / "startup.txt", ("idd",) + QUAD_TERMINALS)
+def measure(ramp_end, quads=(None,)):
+    terminals = tuple(name for quad in quads for name in quad_columns(QUAD_TERMINALS, quad))
+    wave = read_wrdata(signoff_dir() / "startup.txt", ("idd",) + terminals)
     bias = wave.names("b_")
     if not bias:
         raise MeasureError(f"{wave.path}: no bias-node column (b_*)")
@@ -51,15 +59,22 @@ def measure(ramp_end):
         print(f"post_startup: last period outside: {settling.last_outside} ({settling.signal})",
               file=sys.stderr)
 
-    return [("quad_vmax_v", quad_vmax(wave), 4), ("settle_ns", settling.time * 1e9, 3)]
+    largest = max(quad_vmax(wave, quad) for quad in quads)
+    return [("quad_vmax_v", largest, 4), ("settle_ns", settling.time * 1e9, 3)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post_startup")
     parser.add_argument("--ramp-end", type=float, required=True, metavar="SECONDS",
                         help="end of the supply, reference and LO ramp")
+    parser.add_argument("--quad", action="append", metavar="NAME",
+                        help="a quad's columns carry this name (qg_NAME_p ...); repeat for each quad,"
+                             " and quad_vmax_v is the largest of them")
     arguments = parser.parse_args(argv)
-    return run("post_startup", lambda: measure(arguments.ramp_end))
+    quads = tuple(arguments.quad) if arguments.quad else (None,)
+    if len(set(quads)) != len(quads):
+        parser.error("a quad is named twice")
+    return run("post_startup", lambda: measure(arguments.ramp_end, quads))
 
 
 if __name__ == "__main__":

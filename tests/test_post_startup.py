@@ -170,3 +170,55 @@ def test_ramp_end_past_the_run_fails(tools, tmp_path):
     result = tools.run_post("post_startup", tmp_path, "--ramp-end", "1e-6")
     assert result.returncode != 0
     assert "outside the data" in result.stderr
+
+
+# TWO QUADS
+def write_pair_startup(tools, folder, i_peaks, q_peaks, drop=()):
+    time = tools.jittered_time(RUN_END, 8e-12, 22e-12, seed=23)
+    lo = np.cos(2 * np.pi * 1.85e9 * time + 0.4)
+    columns = {
+        "time": time,
+        "idd": settling(time, 2 * IDD_FINAL, 2 * IDD_STEP, IDD_TAU) + 0.4e-3 * lo,
+        "b_cascode_i": settling(time, BIAS_FINAL, BIAS_STEP, BIAS_TAU) + 0.02 * lo,
+        "b_cascode_q": settling(time, BIAS_FINAL, BIAS_STEP, BIAS_TAU) + 0.02 * lo,
+    }
+    for quad, peaks in (("i", i_peaks), ("q", q_peaks)):
+        for name, values in quad_terminals(time, drain_peaks=peaks).items():
+            columns[name.replace("_", f"_{quad}_", 1)] = values
+    for name in drop:
+        del columns[name]
+    tools.write_wrdata(folder / "startup.txt", columns)
+
+
+@pytest.mark.parametrize("i_peaks, q_peaks, largest", [
+    ((2.05, 1.9), (1.8, 1.7), 2.05),
+    ((1.8, 1.7), (1.9, 2.12), 2.12),
+])
+def test_two_quads_give_the_larger_terminal_voltage(tools, tmp_path, i_peaks, q_peaks, largest):
+    write_pair_startup(tools, tmp_path, i_peaks, q_peaks)
+
+    figures = tools.run_post("post_startup", tmp_path, "--ramp-end", str(RAMP_END),
+                             "--quad", "i", "--quad", "q").figures
+
+    expected = expected_settle([
+        (2 * IDD_FINAL, 2 * IDD_STEP, IDD_TAU, 1e-6),
+        (BIAS_FINAL, BIAS_STEP, BIAS_TAU, 1e-3),
+    ])
+    assert figures["quad_vmax_v"] == pytest.approx(largest, abs=2e-3)
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
+
+
+def test_missing_quad_column_fails(tools, tmp_path):
+    write_pair_startup(tools, tmp_path, (1.9, 1.8), (1.9, 1.8), drop=("qd_q_n",))
+    result = tools.run_post("post_startup", tmp_path, "--ramp-end", str(RAMP_END), "--quad", "i", "--quad", "q")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "qd_q_n" in result.stderr
+
+
+def test_lone_quad_columns_do_not_serve_named_quads(tools, tmp_path):
+    write_startup(tools, tmp_path)
+    result = tools.run_post("post_startup", tmp_path, "--ramp-end", str(RAMP_END), "--quad", "i")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "qg_i_p" in result.stderr
