@@ -442,7 +442,7 @@ IQ pair
 The IQ pair (ip/iq_mixer.spice) puts two paths of this mixer on one RF input and drives their quads in quadrature
 from lo_iq, a three-stage RC polyphase filter with a matched gain stage for each phase. iq_bias holds the one
 100 uA reference for both paths. The two IF outputs are combined outside the IP (I + jQ keeps the 1.9 GHz tone
-and rejects the image at 1.8 GHz). rf_input, rf_gm, lo_quad and lo_iq (211 x 167 um) are drawn; mixer_bias,
+and rejects the image at 1.8 GHz). rf_input, rf_gm, lo_quad and lo_iq (213.3 x 168.8 um) are drawn; mixer_bias,
 lo_buffer, if_buffer and iq_bias are not drawn yet. "Extracted" below means ``signoff run signoff/iq_mixer.toml``
 with the four drawn cells simulated from their capacitance-only extraction.
 

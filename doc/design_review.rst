@@ -351,7 +351,8 @@ from runs of the signed-off mixer. Rows still open name the step of the plan tha
      - CI's mismatch runs sized to the time left, at least 16 samples; 64-sample runs as make targets
      - CI's time in each closing note
      - The iip2 rows take 16 samples, one deck of two transients each, about 55 s a sample extracted; 64 samples
-       run in ``make iip2``. Open for the IQ step
+       run in ``make iip2``. The IQ pair's mismatch rows take 16 samples of one transient of the pair, about 53 s
+       each, and 64 samples run in ``make iq-mismatch``
    * - R25
      - IIP2 shares read as magnitudes near the floor are off by -10 to +4 dB and count the matched product in
        each share
@@ -473,7 +474,9 @@ R32, R34 and R36 concern the IQ pair and stay open for it.
      - CI's time
      - ``.ci/run`` on a clean clone takes 680 s on 8 cores: the mixer's rows 400 s and its two faults 211 s,
        the three drawn cells 7 to 14 s each. The model bench takes about 4.3 minutes a corner and an iip2 sample
-       about 55 s on one core. Open for the IQ step
+       about 55 s on one core. With the IQ pair, ``.ci/run`` on a clean clone takes 1102 s on 8 cores: the IQ
+       pair's rows 390 s and its fault 23 s, the mixer's rows 391 s and its faults 214 s, the four drawn cells
+       4 to 10 s each. The IQ pair's fault runs the short iq_lo bench (about 22 s a corner)
    * - R36
      - Each mixer_bias has its own reference device, so the I/Q gain lines would be larger than budgeted
      - serious

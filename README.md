@@ -119,7 +119,7 @@ Pass the tests, as CI does (set-up, gm/ID tables, layout, pytest, then `signoff 
 make check
 ```
 
-`.ci/run` installs the system packages it needs and then calls `make check` (680 s on 8 cores on a clean clone). `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the four cells and redraws `doc/layout.png`. `make rc` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V with each drawn cell alone in Magic's resistance view (the others capacitance-only) and with all of them, beside the capacitance-only view, and prints each cell's share and the whole into `build/rc/summary.txt` (about 25 minutes on 2 cores); it fails when a share or the whole exceeds 0.2 dB or the last case falls under 6.5 dB with resistance. `make rc-trace` then shorts lo_quad's resistors group by group in a copy of that run's netlist and prints the gain of each copy (about 6 minutes on 2 cores). `make iip2` runs the iip2 bench with 64 mismatch samples at tt and draws `doc/iip2_histogram.png` (about 18 minutes on 3 cores). `make iip2-budget` runs the IIP2 budget on the extracted core and then on the schematic, each beside a 16-sample mismatch run, into `build/iip2_budget/` (about 50 minutes on 3 cores). `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. Rows missed inside its runs, as the gain rows at the lowest LO levels or a row of one corner judged at all three, do not stop it, while a run that is missing or did not print a figure that a plot needs makes `doc/plots.py` fail. `make iq-mismatch` runs the IQ pair's iq_mix bench with 64 mismatch samples at tt and draws `doc/iq_histogram.png` (about 12 minutes on 6 cores). `make iq-budget` runs the image-rejection budget beside a 16-sample run (about 40 minutes on 3 cores). `make iq-datasheet` runs the IQ pair's LO power sweep at the three corners and its input return loss, and draws `doc/iq_lo_power.png` (about 5 minutes on 6 cores). `make lo-iq-rc` runs lo_iq's own bench at tt with Magic's resistance beside the capacitance-only view. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
+`.ci/run` installs the system packages it needs and then calls `make check` (1102 s on 8 cores on a clean clone). `make gmid` alone writes the gm/ID tables to `build/gmid/` and redraws `doc/gmid.png`. `make layout` draws the four cells and redraws `doc/layout.png`. `make rc` runs the mix bench at tt, ff_hot and ff_hot with 1.62 V with each drawn cell alone in Magic's resistance view (the others capacitance-only) and with all of them, beside the capacitance-only view, and prints each cell's share and the whole into `build/rc/summary.txt` (about 25 minutes on 2 cores); it fails when a share or the whole exceeds 0.2 dB or the last case falls under 6.5 dB with resistance. `make rc-trace` then shorts lo_quad's resistors group by group in a copy of that run's netlist and prints the gain of each copy (about 6 minutes on 2 cores). `make iip2` runs the iip2 bench with 64 mismatch samples at tt and draws `doc/iip2_histogram.png` (about 18 minutes on 3 cores). `make iip2-budget` runs the IIP2 budget on the extracted core and then on the schematic, each beside a 16-sample mismatch run, into `build/iip2_budget/` (about 50 minutes on 3 cores). `make crossings` runs the short benches at the eight crossings of the supply, temperature and process ranges outside CI (about 10 minutes on 8 cores) and writes `build/crossings/summary.txt`. `make two-tone` runs the two-tone of the whole transistor mixer at tt (about 3 minutes). `make datasheet` runs the p1db bench and an LO power sweep of the mix bench at tt, ss_cold and ff_hot, the model and two-tone benches at tt, into `build/datasheet/` (about 30 minutes on 2 cores), and draws the datasheet plots under `doc/` with `doc/plots.py`. Rows missed inside its runs, as the gain rows at the lowest LO levels or a row of one corner judged at all three, do not stop it, while a run that is missing or did not print a figure that a plot needs makes `doc/plots.py` fail. `make iq-mismatch` runs the IQ pair's iq_mix bench with 64 mismatch samples at tt and draws `doc/iq_histogram.png` (about 12 minutes on 6 cores). `make iq-budget` runs the image-rejection budget beside a 16-sample run (about 40 minutes on 3 cores). `make iq-datasheet` runs the IQ pair's LO power sweep at the three corners and its input return loss, and draws `doc/iq_lo_power.png` (about 5 minutes on 6 cores). `make lo-iq-rc` runs lo_iq's own bench at tt with Magic's resistance beside the capacitance-only view. `make structures` draws small test cells of heads, gate fingers and a source region, extracts them with Magic's resistance extraction and prints each pin's resistance beside a hand count (design report, "Resistance extraction").
 
 ## Layout of the repository
 
