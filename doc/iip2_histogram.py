@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from measure.waveform import MeasureError  # noqa: E402
-from plots import common_view, figures, save  # noqa: E402
+from plots import mismatch_run, save  # noqa: E402
 
 BENCH = "iip2"
 BLOCKER_DBM = -25.0
@@ -26,16 +26,6 @@ NAMES = ("im2_ppm", "iip2_dbm", "gain_db")
 
 def intercept(ppm):
     return BLOCKER_DBM - 20 * math.log10(ppm * 1e-6)
-
-
-def read_run(folder, corner):
-    runs = Path(folder) / "spec" / BENCH
-    samples = sorted(runs.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(samples) < 2:
-        raise MeasureError(f"{runs}: fewer than two mismatch samples at {corner}")
-    matched = runs / corner
-    values = [figures(path, NAMES) for path in samples]
-    return common_view(samples + [matched]), figures(matched, NAMES), values, samples
 
 
 def summary(view, matched, values, samples, folder):
@@ -81,7 +71,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
     try:
-        view, matched, values, samples = read_run(arguments.run, arguments.corner)
+        view, matched, values, samples = mismatch_run(arguments.run, BENCH, arguments.corner, NAMES)
         text, three_sigma = summary(view, matched, values, samples, arguments.run)
         plot(view, matched, values, three_sigma, arguments.picture)
     except MeasureError as error:

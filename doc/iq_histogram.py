@@ -15,21 +15,12 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from measure.waveform import MeasureError  # noqa: E402
-from plots import common_view, figures, save  # noqa: E402
+from plots import DRAWN_CELLS, mismatch_run, save  # noqa: E402
 
 BENCH = "iq_mix"
+IQ_CELLS = DRAWN_CELLS + ("lo_iq",)
 LIMIT_DB = 35.0
 NAMES = ("irr_db", "amplitude_ratio_db", "phase_error_deg", "gain_i_db", "gain_q_db")
-
-
-def read_run(folder, corner):
-    runs = Path(folder) / "spec" / BENCH
-    samples = sorted(runs.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(samples) < 2:
-        raise MeasureError(f"{runs}: fewer than two mismatch samples at {corner}")
-    matched = runs / corner
-    values = [figures(path, NAMES) for path in samples]
-    return common_view(samples + [matched]), figures(matched, NAMES), values, samples
 
 
 def summary(view, matched, values, samples, folder):
@@ -77,7 +68,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
     try:
-        view, matched, values, samples = read_run(arguments.run, arguments.corner)
+        view, matched, values, samples = mismatch_run(arguments.run, BENCH, arguments.corner, NAMES, IQ_CELLS)
         text, three_sigma = summary(view, matched, values, samples, arguments.run)
         plot(view, matched, values, three_sigma, arguments.run, arguments.picture)
     except MeasureError as error:

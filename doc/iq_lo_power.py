@@ -15,26 +15,11 @@ for path in (ROOT, ROOT / "doc"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-from plots import CORNERS, corner_list, figures, lo_runs, save  # noqa: E402
+from plots import CORNERS, DRAWN_CELLS, common_view, corner_list, figures, lo_runs, save  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-DRAWN_CELLS = ("rf_input", "rf_gm", "lo_quad", "lo_iq")
+IQ_CELLS = DRAWN_CELLS + ("lo_iq",)
 ROW_DB = 35.0
-
-
-def view(folder):
-    """Drawn cells extracted or schematic, from the netlist that signoff simulated in this run."""
-    path = Path(folder) / "cells.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    extracted = [f"* {cell}, extracted" in text for cell in DRAWN_CELLS]
-    if all(extracted):
-        return "drawn cells extracted"
-    if not any(extracted):
-        return "schematic"
-    raise MeasureError(f"{path}: only part of the drawn cells is extracted")
 
 
 def sweep(runs):
@@ -45,9 +30,8 @@ def sweep(runs):
 
 def plot(folder, picture, corners, levels):
     runs = lo_runs(folder, corners, levels)
-    views = {view(path) for sweep_runs in runs.values() for path in sweep_runs.values()}
-    if len(views) != 1:
-        raise MeasureError(f"runs mix views: {sorted(views)}")
+    folders = [path for sweep_runs in runs.values() for path in sweep_runs.values()]
+    drawn = common_view(folders, IQ_CELLS, "drawn cells extracted")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     table = {}
     for corner in runs:
@@ -60,7 +44,7 @@ def plot(folder, picture, corners, levels):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
     axes.set_title(f"Image rejection against LO power, no mismatch\niq_mix bench at {corner_list(table)}, "
-                   f"{views.pop()}", fontsize=9)
+                   f"{drawn}", fontsize=9)
     figure.tight_layout()
     return save(figure, picture), table
 

@@ -39,16 +39,16 @@ SPECTRUM_TOP_HZ = 8e9
 
 # RUN FOLDERS
 
-def view(folder):
-    """Extracted core or schematic, from the netlist that signoff simulated in this run."""
+def view(folder, cells=DRAWN_CELLS, extracted_name="extracted core"):
+    """The drawn cells extracted or the schematic, from the netlist that signoff simulated in this run."""
     path = Path(folder) / "cells.spice"
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
-    extracted = [f"* {cell}, extracted" in text for cell in DRAWN_CELLS]
+    extracted = [f"* {cell}, extracted" in text for cell in cells]
     if all(extracted):
-        return "extracted core"
+        return extracted_name
     if not any(extracted):
         return "schematic"
     raise MeasureError(f"{path}: only part of the core is extracted")
@@ -83,11 +83,22 @@ def figures(folder, names):
     return values
 
 
-def common_view(folders):
-    views = {view(folder) for folder in folders}
+def common_view(folders, cells=DRAWN_CELLS, extracted_name="extracted core"):
+    views = {view(folder, cells, extracted_name) for folder in folders}
     if len(views) != 1:
         raise MeasureError(f"runs mix the extracted core and the schematic: {sorted(views)}")
     return views.pop()
+
+
+def mismatch_run(folder, bench, corner, names, cells=DRAWN_CELLS):
+    """The view, the matched run's figures, each sample's figures and the sample folders of one signoff sim run."""
+    runs = Path(folder) / "spec" / bench
+    samples = sorted(runs.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(samples) < 2:
+        raise MeasureError(f"{runs}: fewer than two mismatch samples at {corner}")
+    matched = runs / corner
+    values = [figures(path, names) for path in samples]
+    return common_view(samples + [matched], cells), figures(matched, names), values, samples
 
 
 def lo_runs(folder, corners, levels):

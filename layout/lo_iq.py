@@ -2,8 +2,8 @@ import math
 from pathlib import Path
 from types import SimpleNamespace
 
-from primitives import (HIGH_PO_PITCH, HIGH_PO_W, Drawing, high_po, high_po_marks, high_po_row, mim, finger_row,
-                        narrow_high_po, strap_ring_side, tap_ring)
+from primitives import (HIGH_PO_PITCH, HIGH_PO_W, Drawing, finger_row, high_po, high_po_marks, high_po_row, mim,
+                        strap_ring_side, tap_ring)
 
 SCHEMATIC = Path(__file__).resolve().parents[1] / "ip" / "lo_iq.spice"
 
@@ -395,7 +395,7 @@ def input_network(size, marks, reach):
     head_y = y0 + side - 6.0
     # the low head stays under the coupling capacitor, so vb never crosses its lo_p plate
     rb_y0 = min(head_y + 2.1 - size.rb - 4.16, y0 - 3.0)
-    pads = narrow_high_po(d, rx, rb_y0, size.rb, BIAS_W)
+    pads = high_po(d, rx, rb_y0, size.rb, BIAS_W)
     high_po_marks(d, rx - hw, rb_y0, rx + hw, rb_y0 + size.rb + 4.16)
     high = pads[1]
     d.stack(*high, "m1", "m3")
@@ -410,8 +410,8 @@ def bias(top, size, columns, reach, vdd_bar, ring):
     pitch = BIAS_W + 1.3
     y0 = columns.rb_y0
     rtop_x, rbot_x = columns.rx - pitch, columns.rx - 2 * pitch
-    rtop = narrow_high_po(top, rtop_x, y0, size.rtop, BIAS_W)
-    rbot = narrow_high_po(top, rbot_x, y0, size.rbot, BIAS_W)
+    rtop = high_po(top, rtop_x, y0, size.rtop, BIAS_W)
+    rbot = high_po(top, rbot_x, y0, size.rbot, BIAS_W)
     for x, length in ((rtop_x, size.rtop), (rbot_x, size.rbot)):
         high_po_marks(top, x - hw, y0, x + hw, y0 + length + 4.16)
 

@@ -259,15 +259,15 @@ def finger_row(d, x0, y0, length, finger, gates, regions, down, widths=None):
 
 
 # RESISTORS
-def high_po(d, cx, y0, length):
+def high_po(d, cx, y0, length, width=HIGH_PO_W):
     """Vertical res_high_po stripe from y0; returns the two met1 pads."""
-    hw = HIGH_PO_W / 2
+    hw = width / 2
     body = (y0 + 2.08, y0 + 2.08 + length)
     d.box("poly", cx - hw, y0, cx + hw, body[1] + 2.08)
     d.box("polyres", cx - hw, body[0], cx + hw, body[1])
     pads = []
     for lo, hi in ((body[0] - 2.0, body[0]), (body[1], body[1] + 2.0)):
-        slots = int((HIGH_PO_W - 0.5) / 0.71) + 1
+        slots = int((width - 0.5) / 0.71) + 1
         first = cx - (slots - 1) * 0.71 / 2
         for i in range(slots):
             d.box("licon", first + i * 0.71 - 0.095, lo, first + i * 0.71 + 0.095, hi)
@@ -368,21 +368,3 @@ def mim(d, x0, y0, width, length):
     d.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3, 0.2, 0.8)
     d.box("m4", x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
 
-
-def narrow_high_po(d, cx, y0, length, width):
-    """Vertical res_high_po stripe of another kit width from y0, without marks; returns the two met1 pads."""
-    hw = width / 2
-    body = (y0 + 2.08, y0 + 2.08 + length)
-    d.box("poly", cx - hw, y0, cx + hw, body[1] + 2.08)
-    d.box("polyres", cx - hw, body[0], cx + hw, body[1])
-    pads = []
-    for lo, hi in ((body[0] - 2.0, body[0]), (body[1], body[1] + 2.0)):
-        slots = int((width - 0.5) / 0.71) + 1
-        first = cx - (slots - 1) * 0.71 / 2
-        for i in range(slots):
-            d.box("licon", first + i * 0.71 - 0.095, lo, first + i * 0.71 + 0.095, hi)
-        d.box("li", cx - hw, lo - 0.08, cx + hw, hi + 0.08)
-        d.cuts("mcon", cx - hw + 0.1, lo + 0.01, cx + hw - 0.1, hi - 0.01, 0.17, 0.19)
-        d.box("m1", cx - hw + 0.02, lo - 0.025, cx + hw - 0.02, hi + 0.02)
-        pads.append((cx - hw + 0.02, lo - 0.025, cx + hw - 0.02, hi + 0.02))
-    return pads

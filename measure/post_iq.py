@@ -4,7 +4,7 @@ import math
 import sys
 
 from .cli import run, signoff_dir
-from .post_p1db import read_levels
+from .post_lo_margin import two_levels
 from .settle import whole_periods
 from .signals import IF_HZ, LO_HZ, MAX_RAW_STEP, RF_HZ, WINDOW_LENGTH, WINDOW_START
 from .spectrum import db, tone_phasors
@@ -113,12 +113,7 @@ def measure_mix():
 
 def measure_lo_margin():
     folder = signoff_dir()
-    levels = read_levels(folder / "lo_levels.txt")
-    if len(levels) != 2 or not levels[0] > levels[1]:
-        raise MeasureError(f"lo_levels.txt: expected the nominal LO level and then a lower one, got {levels}")
-    surplus = folder / "iq_lo_margin_2.txt"
-    if surplus.exists():
-        raise MeasureError(f"{surplus.name} exists but lo_levels.txt lists two levels")
+    levels = two_levels(folder, "iq_lo_margin")
 
     nominal, reduced = (Run(folder / f"iq_lo_margin_{index}.txt") for index in range(2))
     nominal_gains, reduced_gains = nominal.gains(), reduced.gains()

@@ -15,14 +15,20 @@ def gain_db(path):
     return db(wanted, "IF tone at 50 MHz") - db(rf, "RF tone at 1.9 GHz")
 
 
-def measure():
-    folder = signoff_dir()
+def two_levels(folder, stem):
+    """The nominal and the lower LO level of lo_levels.txt, with exactly the two runs STEM_0.txt and STEM_1.txt."""
     levels = read_levels(folder / "lo_levels.txt")
     if len(levels) != 2 or not levels[0] > levels[1]:
         raise MeasureError(f"lo_levels.txt: expected the nominal LO level and then a lower one, got {levels}")
-    surplus = folder / "lo_margin_2.txt"
+    surplus = folder / f"{stem}_2.txt"
     if surplus.exists():
         raise MeasureError(f"{surplus.name} exists but lo_levels.txt lists two levels")
+    return levels
+
+
+def measure():
+    folder = signoff_dir()
+    levels = two_levels(folder, "lo_margin")
 
     nominal, reduced = (gain_db(folder / f"lo_margin_{index}.txt") for index in range(2))
     return [

@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from devices import BudgetError, geometry, instance, is_dummy, kind_of, role, subcircuits
+from devices import BudgetError, Element, geometry, instance, is_dummy, kind_of, role, subcircuits
 
 FIGURES = ("amplitude_ratio_db", "phase_error_deg")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -25,15 +25,6 @@ class Mirror:
     name: str
     of: str  # label of the moved device
     sign: int
-
-
-@dataclass
-class Element:
-    name: str
-    path: str
-    model: str
-    nodes: list
-    parameters: dict
 
 
 @dataclass
