@@ -260,3 +260,14 @@ over 64 samples.
   quadrature error (design report, "Image-rejection budget"). Twice the gain stages' swing removes an eighth of it.
 - Fix: none yet. The single mixer's lo_buffer is used unchanged in this step; larger devices in its first stages
   are the fix, for the step that draws it. The row stands in signoff/pending.
+
+lo_iq's bias divider shorted to the LO input
+============================================
+
+With the shorter divider and feed resistors of the start-up fix, LVS of lo_iq found vb joined to lo_p.
+
+- Cause: the layout script hung the feed resistor from the coupling capacitor's upper edge, so a short stripe put
+  its lower head, and the metal 4 strap of vb, across the capacitor's lo_p plate. The divider's upper head then
+  sat low, and its vss strap ran through the polyphase.
+- Fix: the feed's lower head stays under the capacitor, and the divider's vss strap rises in its own column to the
+  gain stages' ring. LVS matches and the cell's row reads 0.042 degrees at tt.
