@@ -1394,7 +1394,7 @@ showed that the LO path ahead of the buffers cannot buy the missing margin:
      - 33.2
      - 0.548
      - 24.64
-   * - tails doubled, 1.08 V of swing into the buffers
+   * - tails doubled, twice the limited swing into the buffers
      - 33.7
      - 0.482
      - 26.34
